@@ -1,0 +1,34 @@
+# Hodmix: sizing, simulation and tests
+
+CONFIG := signoff/hodmix.toml
+F ?= 2.44e9
+CORNER ?= tt
+TEMP ?= 27
+VDD ?= 1.8
+
+# a process name picks the corners of the locked list that use it
+corners = $(if $(filter tt ss ff,$(1)),$(shell sed -n 's/^name = "\($(1)[a-z_]*\)"/\1/p' signoff/hodmix.limits.toml),$(1))
+
+.PHONY: size sim iip3 test
+
+size:
+	python3 -m hodmix.size --freq $(F) --out build/size
+
+# one point of process, temperature and supply, through the corner of that process
+sim:
+	for bench in mix iip3 s11; do \
+	  signoff sim $(CONFIG) $$bench --corner $(firstword $(call corners,$(CORNER))) \
+	    --at temp=$(TEMP) --at vdd=$(VDD) --samples 0 || exit 1; \
+	done
+
+iip3:
+	for corner in $(call corners,$(CORNER)); do \
+	  signoff sim $(CONFIG) iip3 --corner $$corner --samples 0 || exit 1; \
+	done
+
+test:
+	python3 -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done

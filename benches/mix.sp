@@ -1,0 +1,31 @@
+* hodmix mix: conversion gain and supply power, one tone at 2.46 GHz, -30 dBm
+
+.param f_lo=2.44e9 f_rf1=2.46e9 f_rf2=2.47e9 a_rf1=14.142m a_rf2=0 ac_rf=0 aux=1
+.include benches/fixture.spice
+.include cells/hodmix_core.spice
+.include cells/hodmix.spice
+
+xdut vdd 0 rfp rfn lop lon ifp ifn ibias shift2 shift1 shift0 aux_en hodmix
+
+.options reltol=1e-4
+.save v(ifp) v(ifn) v(vdd) i(vdd)
+
+.control
+set num_threads=1
+
+* 20 ns settling, then a 50 ns window holding one IF cycle
+tran 5p 70n 19n
+linearize v(ifp) v(ifn) v(vdd) i(vdd)
+let first = 200
+let last = length(time) - 2
+
+let moment = time[first,last]
+let diff = v(ifp)[first,last] - v(ifn)[first,last]
+let inphase = 2 * mean(diff * cos(2 * pi * 20e6 * moment))
+let quadrature = 2 * mean(diff * sin(2 * pi * 20e6 * moment))
+let cg_db = 20 * log10(sqrt(inphase^2 + quadrature^2) / 14.142m)
+let power_mw = -1e3 * mean(i(vdd)[first,last]) * v(vdd)[first]
+echo "cg_db = $&cg_db"
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,7 @@
+* hodmix_core: transconductor, fold sources and quad
+
+.subckt hodmix_core vdd vss rfp rfn lo_p lo_n ifp ifn vbm vba vbp vbc vblp vbln
+xgm rfp rfn fold_p fold_n vbm vba vss hodmix_gm
+xfold vdd fold_p fold_n vbp vbc hodmix_fold
+xquad vdd vss fold_p fold_n lo_p lo_n ifp ifn vblp vbln hodmix_quad
+.ends hodmix_core
