@@ -148,6 +148,7 @@ def measure(record, plan=Plan()):
             raise MeasurementError(f"{side} side has an empty bin")
         margin = math.inf if floor[f"im3_{side}"] == 0 else 20 * math.log10(im3 / floor[f"im3_{side}"])
         result[f"floor_margin_{side}_db"] = margin
+        result[f"im3_{side}_dbv"] = 20 * math.log10(im3)
         result[f"iip3_{side}_dbm"] = plan.pin_dbm + 20 * math.log10(fund / im3) / 2
     for side in ("low", "high"):
         if result[f"floor_margin_{side}_db"] < plan.floor_margin:
@@ -176,6 +177,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hodmix.iip3")
     parser.add_argument("records", nargs="+", help="the record, or with --gain the aux-on then aux-off records")
     parser.add_argument("--gain", action="store_true", help="print the IIP3 step between two records")
+    parser.add_argument("--agree", action="store_true",
+                        help="print how far the IM3 products of two records of one circuit lie apart")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="folder of the records")
     parser.add_argument("--pin", type=float, default=-30.0, help="available power of each tone, dBm")
     parser.add_argument("--tones", type=float, nargs=2, default=[20e6, 30e6], help="IF of the two tones, Hz")
@@ -186,7 +189,15 @@ def main(argv=None):
     plan = _plan_from(args)
     paths = [os.path.join(args.dir, record) for record in args.records]
     try:
-        if args.gain:
+        if args.agree:
+            if len(paths) != 2:
+                raise MeasurementError("--agree needs two records")
+            first, second = (measure(read_record(path), plan) for path in paths)
+            _print(first, "bench_")
+            _print(second, "tight_")
+            shift = max(abs(first[f"im3_{side}_dbv"] - second[f"im3_{side}_dbv"]) for side in ("low", "high"))
+            print(f"im3_shift_db = {shift:.3f}")
+        elif args.gain:
             if len(paths) != 2:
                 raise MeasurementError("--gain needs the aux-on and aux-off records")
             active = measure(read_record(paths[0]), plan)

@@ -131,3 +131,12 @@ def test_gain_of_two_records(capsys):
     assert main(["--gain", "--dir", CASES, os.path.basename(active), os.path.basename(grounded)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["iip3_gain_db"]) == pytest.approx(6.0, abs=0.05)
+
+
+def test_agreement_of_two_records(capsys):
+    # IM3 low side 0.8 dB apart, high side 0.3 dB
+    bench = write_case("agree_bench", two_tone(-60, -60))
+    tight = write_case("agree_tight", two_tone(-60.8, -59.7))
+    assert main(["--agree", "--dir", CASES, os.path.basename(bench), os.path.basename(tight)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["im3_shift_db"]) == pytest.approx(0.8, abs=0.02)
