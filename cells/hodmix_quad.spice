@@ -12,14 +12,17 @@ xsw_np ifp gate_n fold_n vdd sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14
 xsw_nn ifn gate_p fold_n vdd sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14
 + ad=10.15 as=11.6 pd=74.06 ps=84.64
 
-* LO coupling, about 1 pF against 2 x 90 fF of gate
-* so each gate is an RF ground at the fold node's frequency
-xcc_p lo_p gate_p sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-xcc_n lo_n gate_n sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+* LO coupling, 1 pF: 13 times the 75 fF gate of an on switch, so the gate is
+* an RF ground for the fold node and swings 1.7 V peak to peak at 1.8 V.
+* The bottom plate (c1) goes on the buffer side, so its substrate capacitance
+* loads the buffer and not the gate.
+xcc_p gate_p lo_p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcc_n gate_n lo_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* gate bias returns, 1.5 kohm x 1.2 pF = 1.8 ns, settled well inside 20 ns
-xrb_p gate_p vblp vss sky130_fd_pr__res_high_po w=1.41 l=5.3
-xrb_n gate_n vbln vss sky130_fd_pr__res_high_po w=1.41 l=5.3
+* gate bias returns, 3 kohm x 1.16 pF = 3.5 ns
+* they carry the LO swing, so a smaller value costs buffer power
+xrb_p gate_p vblp vss sky130_fd_pr__res_high_po w=1.41 l=11.8
+xrb_n gate_n vbln vss sky130_fd_pr__res_high_po w=1.41 l=11.8
 
 * wire-load estimates, to be removed when the quad is drawn
 cw_fold_p fold_p vss 30f

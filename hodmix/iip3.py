@@ -18,13 +18,13 @@ class Plan:
     pin_dbm: float = -30.0
     if_tones: tuple = (20e6, 30e6)
     window: float = 100e-9
-    starts: tuple = (20e-9, 120e-9)
+    starts: tuple = (100e-9, 200e-9)
     signal: str = "vdiff"
     settle_nodes: tuple = ("vbm", "vba", "fold_p", "fold_n")
     settle_limit: float = 0.5e-3
     settle_span: float = 10e-9
     floor_margin: float = 20.0
-    samples: int = 8192
+    samples: int = 131072
     max_gap: float = 50e-12
 
 
@@ -89,7 +89,7 @@ def resample(record, name, start, plan):
     if name not in record.columns:
         raise MeasurementError(f"no column {name}")
     stop = start + plan.window
-    if record.time[0] > start or record.time[-1] < stop:
+    if record.time[0] > start + 1e-15 or record.time[-1] < stop - 1e-15:
         raise MeasurementError(
             f"record covers {record.time[0] * 1e9:.3f} to {record.time[-1] * 1e9:.3f} ns, "
             f"window is {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
@@ -120,7 +120,8 @@ def measure(record, plan=Plan()):
     record = clean_time(record, plan)
     cycles = if_bins(plan)
     first, last = plan.starts
-    if record.time[0] > first or record.time[-1] < last + plan.window:
+    slack = 1e-15
+    if record.time[0] > first + slack or record.time[-1] < last + plan.window - slack:
         raise MeasurementError(
             f"record covers {record.time[0] * 1e9:.3f} to {record.time[-1] * 1e9:.3f} ns, "
             f"windows span {first * 1e9:.3f} to {(last + plan.window) * 1e9:.3f} ns (truncated)")
@@ -183,7 +184,7 @@ def main(argv=None):
     parser.add_argument("--pin", type=float, default=-30.0, help="available power of each tone, dBm")
     parser.add_argument("--tones", type=float, nargs=2, default=[20e6, 30e6], help="IF of the two tones, Hz")
     parser.add_argument("--window", type=float, default=100e-9)
-    parser.add_argument("--starts", type=float, nargs=2, default=[20e-9, 120e-9])
+    parser.add_argument("--starts", type=float, nargs=2, default=[100e-9, 200e-9])
     parser.add_argument("--settle", nargs="*", default=["vbm", "vba", "fold_p", "fold_n"])
     args = parser.parse_args(argv)
     plan = _plan_from(args)

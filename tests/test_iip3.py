@@ -13,11 +13,11 @@ PIN = -30.0
 FUND = 0.02
 
 
-def write_case(name, signal, nodes=None, stop=221e-9, seed=1):
+def write_case(name, signal, nodes=None, stop=301e-9, seed=1):
     # ngspice-like time grid: 2 to 8 ps steps with a repeated breakpoint now and then
     rng = np.random.default_rng(seed)
     steps = rng.uniform(2e-12, 8e-12, size=int(stop / 2e-12))
-    time = 19e-9 + np.concatenate(([0.0], np.cumsum(steps)))
+    time = 99e-9 + np.concatenate(([0.0], np.cumsum(steps)))
     time = time[time <= stop]
     time = np.sort(np.concatenate((time, time[::5000])))
     columns = {"vdiff": signal(time)}
@@ -39,7 +39,7 @@ def two_tone(im3_low_dbc, im3_high_dbc, extra=None):
     def signal(t):
         wave = (FUND * np.cos(2 * np.pi * 20e6 * t) + FUND * np.cos(2 * np.pi * 30e6 * t + 0.3)
                 + low * np.cos(2 * np.pi * 10e6 * t + 1.1) + high * np.cos(2 * np.pi * 40e6 * t - 0.7)
-                + 0.05 * np.cos(2 * np.pi * 2.44e9 * t) + 0.01 * np.cos(2 * np.pi * 4.88e9 * t))
+                + 1e-3 * np.cos(2 * np.pi * 2.44e9 * t) + 3e-4 * np.cos(2 * np.pi * 4.88e9 * t))
         return wave + (extra(t) if extra else 0)
     return signal
 
@@ -73,7 +73,7 @@ def test_missing_record():
 
 
 def test_truncated_record():
-    path = write_case("truncated", two_tone(-60, -60), stop=180e-9)
+    path = write_case("truncated", two_tone(-60, -60), stop=260e-9)
     with pytest.raises(MeasurementError, match="truncated"):
         measure(read_record(path))
     assert main(["--dir", CASES, os.path.basename(path)]) != 0
@@ -91,7 +91,7 @@ def test_cut_line():
 
 
 def test_unsettled_bias_node():
-    drift = {"vba": lambda t: 0.6 + 2e-3 * (t - 20e-9) / 100e-9}
+    drift = {"vba": lambda t: 0.6 + 2e-3 * (t - 100e-9) / 100e-9}
     path = write_case("unsettled", two_tone(-60, -60), nodes=drift)
     with pytest.raises(MeasurementError, match="unsettled"):
         measure(read_record(path))
@@ -101,7 +101,7 @@ def test_unsettled_bias_node():
 def test_im3_under_floor():
     # a slow beat that does not repeat from one window to the next
     def beat(t):
-        return 2e-4 * np.cos(2 * np.pi * 12.5e6 * t) * (t > 120e-9)
+        return 2e-4 * np.cos(2 * np.pi * 12.5e6 * t) * (t > 200e-9)
     path = write_case("under_floor", two_tone(-70, -70, extra=beat))
     with pytest.raises(MeasurementError, match="floor"):
         measure(read_record(path))

@@ -1,0 +1,130 @@
+Hodmix bias generator into its real loads
+
+* typical models; other corners swap this line for the corner's model includes
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/hodmix_bias.spice
+.include ../cells/hodmix_fold.spice
+.param vdd=1.8
+
+* supplies, the bias block on its own source
+vsupply vdd 0 {vdd}
+vbias_supply vdd_bias 0 {vdd}
+bref vdd_bias ibias I=20u*(temper+273.15)/300.15
+
+* default code 100, aux transistors on
+vshift2 shift2 0 {vdd}
+vshift1 shift1 0 0
+vshift0 shift0 0 0
+vaux_en aux_en 0 {vdd}
+
+xbias vdd_bias 0 ibias shift2 shift1 shift0 aux_en vbm vba vbp vbc vbn vbl hodmix_bias
+
+* MT pair behind its 100 ohm terminations
+xterm_p vbm mt_gate_p 0 sky130_fd_pr__res_high_po w=5.73 l=0.48
+xterm_n vbm mt_gate_n 0 sky130_fd_pr__res_high_po w=5.73 l=0.48
+xmt_p mt_drain_p mt_gate_p 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10
++ ad=2.9 as=3.48 pd=22.9 ps=27.48
+xmt_n mt_drain_n mt_gate_n 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10
++ ad=2.9 as=3.48 pd=22.9 ps=27.48
+vmt_p mt_drain_p 0 0.8
+vmt_n mt_drain_n 0 0.8
+
+* AT pair behind 5 kohm bias resistors
+xat_bias_p vba at_gate_p 0 sky130_fd_pr__res_high_po w=0.69 l=9.5
+xat_bias_n vba at_gate_n 0 sky130_fd_pr__res_high_po w=0.69 l=9.5
+xat_p at_drain_p at_gate_p 0 0 sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7
++ ad=2.32 as=2.32 pd=18.32 ps=18.32
+xat_n at_drain_n at_gate_n 0 0 sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7
++ ad=2.32 as=2.32 pd=18.32 ps=18.32
+vat_p at_drain_p 0 0.8
+vat_n at_drain_n 0 0.8
+
+* fold sources, fold nodes held at 0.8 V
+xfold vdd fold_p fold_n vbp vbc hodmix_fold
+vfold_p fold_p 0 0.8
+vfold_n fold_n 0 0.8
+
+* bleed sinks on the IF outputs
+xbleed_p if_p vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10
++ ad=14.5 as=17.4 pd=102.9 ps=123.48
+xbleed_n if_n vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10
++ ad=14.5 as=17.4 pd=102.9 ps=123.48
+vif_p if_p 0 0.25
+vif_n if_n 0 0.25
+
+* quad switch gates, 3 kohm each
+xgate_bias_pp vbl gate_pp 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
+xgate_bias_pn vbl gate_pn 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
+xgate_bias_np vbl gate_np 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
+xgate_bias_nn vbl gate_nn 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
+cgate_pp gate_pp 0 0.1p
+cgate_pn gate_pn 0 0.1p
+cgate_np gate_np 0 0.1p
+cgate_nn gate_nn 0 0.1p
+
+.save v(vdd) v(vbm) v(vba) v(vbp) v(vbc) v(vbn) v(vbl) v(fold_p) v(xfold.src_p)
+.save i(vbias_supply) i(vmt_p) i(vat_p) i(vfold_p) i(vif_p)
+
+.control
+set num_threads=1
+op
+
+* outputs at code 100
+let vbm = v(vbm)
+let vba = v(vba)
+let vbp = v(vbp)
+let vbc = v(vbc)
+let vbn = v(vbn)
+let vbl = v(vbl)
+print vbm vba vbp vbc vbn vbl
+
+* load currents, per side
+let i_mt = -i(vmt_p)
+let i_at = -i(vat_p)
+let i_fold = i(vfold_p)
+let i_bleed = -i(vif_p)
+let i_switch = i_fold - i_mt - i_at
+print i_mt i_at i_fold i_bleed i_switch
+
+* fold headroom at a fold node of 0.8 V
+* fold_limit is the highest fold level that keeps 0.15 V of cascode margin
+let vsd_fold = v(vdd) - v(xfold.src_p)
+let vdsat_fold = @m.xfold.xsrc_p.msky130_fd_pr__pfet_01v8[vdsat]
+let vdsat_casc = @m.xfold.xcas_p.msky130_fd_pr__pfet_01v8[vdsat]
+let casc_margin = v(xfold.src_p) - v(fold_p) - vdsat_casc
+let fold_limit = v(xfold.src_p) - vdsat_casc - 0.15
+print vsd_fold vdsat_fold casc_margin fold_limit
+
+* own supply, ibias included
+let i_supply = -i(vbias_supply)
+let p_supply = i_supply * v(vdd)
+print i_supply p_supply
+
+* every shift code
+let vhigh = v(vdd)
+set high = "$&vhigh"
+foreach bit2 0 1
+  foreach bit1 0 1
+    foreach bit0 0 1
+      alter vshift2 dc = $bit2 * $high
+      alter vshift1 dc = $bit1 * $high
+      alter vshift0 dc = $bit0 * $high
+      op
+      let vba_code_$bit2$bit1$bit0 = v(vba)
+      print vba_code_$bit2$bit1$bit0
+    end
+  end
+end
+
+* aux_en low at code 100
+alter vshift2 dc = $high
+alter vshift1 dc = 0
+alter vshift0 dc = 0
+alter vaux_en dc = 0
+op
+let vba_aux_off = v(vba)
+let i_at_aux_off = -i(vat_p)
+print vba_aux_off i_at_aux_off
+.endc
+
+.end

@@ -1,0 +1,201 @@
+Hodmix LO buffer testbench
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/hodmix_lobuf.spice
+
+.param vdd=1.8
+.param lo_freq=2.44g
+.param lo_edge=40p
+.csparam lo_period={1/lo_freq}
+
+* supplies and quad bias
+vdd vdd 0 {vdd}
+vbl bl 0 0.43
+vsw_s sw_s 0 0.8
+vsw_d sw_d 0 0.25
+* The switch n-well has its own source at vdd, so i(vdd) is the buffer alone.
+vnw nw 0 {vdd}
+
+* LO, 50 ohm each side
+vlop lop_src 0 pulse(0 {vdd} 0 {lo_edge} {lo_edge} {0.5/lo_freq-lo_edge} {1/lo_freq})
+vlon lon_src 0 pulse({vdd} 0 0 {lo_edge} {lo_edge} {0.5/lo_freq-lo_edge} {1/lo_freq})
+rlop lop_src lop 50
+rlon lon_src lon 50
+
+xbuf vdd 0 lop lon lo_p lo_n hodmix_lobuf
+
+* quad gate network, lo_p side
+* The MIM bottom plate (c1, metal3) is on lo_p, so its substrate
+* capacitance loads the buffer and not the switch gate.
+cw_lo_p lo_p 0 20f
+xcc_p1 g_p lo_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc_p2 g_p lo_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsw_p1 sw_d g_p sw_s nw sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xsw_p2 sw_d g_p sw_s nw sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+cw_g_p g_p 0 10f
+xrb_p g_p bl 0 sky130_fd_pr__res_high_po w=1.41 l=11.82
+
+* quad gate network, lo_n side
+cw_lo_n lo_n 0 20f
+xcc_n1 g_n lo_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcc_n2 g_n lo_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsw_n1 sw_d g_n sw_s nw sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xsw_n2 sw_d g_n sw_s nw sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+cw_g_n g_n 0 10f
+xrb_n g_n bl 0 sky130_fd_pr__res_high_po w=1.41 l=11.82
+
+.save v(vdd) i(vdd) v(bl) v(lop) v(lon) v(lo_p) v(lo_n) v(g_p) v(g_n)
+
+.control
+set num_threads=1
+set numdgt=6
+
+* The window starts on a whole period after 20 ns, so no edge straddles it.
+let periods = 10
+let t0 = ceil(20n/lo_period)*lo_period
+let t1 = t0 + periods*lo_period
+let tstop = t1 + lo_period
+let tstep = lo_period/400
+tran $&tstep $&tstop
+
+* A failed measure keeps what the name held, so each starts at a sentinel.
+set measures = ( vsup i_avg t_lop_r t_lop_f t_lon_r t_lon_f t_p_r t_p_f t_p_r2 t_n_r t_n_f t_n_f2 t_x_r t_x_f v_x_r p10_r p90_r p90_f p10_f n10_r n90_r n90_f n10_f gp_max gp_min gn_max gn_min gp_peak gn_dip lp_max lp_min ln_max ln_min )
+let sentinel = -999
+foreach name $measures
+  let $name = sentinel
+end
+
+meas tran vsup avg v(vdd) from=$&t0 to=$&t1
+let vhalf = vsup/2
+let vlow = 0.1*vsup
+let vhigh = 0.9*vsup
+
+* supply current
+meas tran i_avg avg i(vdd) from=$&t0 to=$&t1
+
+* mid-swing crossings
+meas tran t_lop_r when v(lop)=$&vhalf rise=1 td=$&t0
+meas tran t_lop_f when v(lop)=$&vhalf fall=1 td=$&t0
+meas tran t_lon_r when v(lon)=$&vhalf rise=1 td=$&t0
+meas tran t_lon_f when v(lon)=$&vhalf fall=1 td=$&t0
+meas tran t_p_r when v(lo_p)=$&vhalf rise=1 td=$&t0
+meas tran t_p_f when v(lo_p)=$&vhalf fall=1 td=$&t0
+meas tran t_p_r2 when v(lo_p)=$&vhalf rise=2 td=$&t0
+meas tran t_n_r when v(lo_n)=$&vhalf rise=1 td=$&t0
+meas tran t_n_f when v(lo_n)=$&vhalf fall=1 td=$&t0
+meas tran t_n_f2 when v(lo_n)=$&vhalf fall=2 td=$&t0
+meas tran t_x_r when v(lo_p)=v(lo_n) rise=1 td=$&t0
+meas tran t_x_f when v(lo_p)=v(lo_n) fall=1 td=$&t0
+meas tran v_x_r find v(lo_p) at=$&t_x_r
+
+* 10 to 90 % edges, each end found after the other so that no edge
+* in progress at the window start is taken
+meas tran p10_r when v(lo_p)=$&vlow rise=1 td=$&t0
+meas tran p90_r when v(lo_p)=$&vhigh rise=1 td=$&p10_r
+meas tran p90_f when v(lo_p)=$&vhigh fall=1 td=$&t0
+meas tran p10_f when v(lo_p)=$&vlow fall=1 td=$&p90_f
+meas tran n10_r when v(lo_n)=$&vlow rise=1 td=$&t0
+meas tran n90_r when v(lo_n)=$&vhigh rise=1 td=$&n10_r
+meas tran n90_f when v(lo_n)=$&vhigh fall=1 td=$&t0
+meas tran n10_f when v(lo_n)=$&vlow fall=1 td=$&n90_f
+
+* output and switch gate swing
+meas tran lp_max max v(lo_p) from=$&t0 to=$&t1
+meas tran lp_min min v(lo_p) from=$&t0 to=$&t1
+meas tran ln_max max v(lo_n) from=$&t0 to=$&t1
+meas tran ln_min min v(lo_n) from=$&t0 to=$&t1
+meas tran gp_max max v(g_p) from=$&t0 to=$&t1
+meas tran gp_min min v(g_p) from=$&t0 to=$&t1
+meas tran gn_max max v(g_n) from=$&t0 to=$&t1
+meas tran gn_min min v(g_n) from=$&t0 to=$&t1
+
+* The first LO edges after the operating point throw g_p above and g_n
+* below their running range, before the coupling capacitors charge up.
+meas tran gp_peak max v(g_p) from=0 to=$&t1
+meas tran gn_dip min v(g_n) from=0 to=$&t1
+
+let measures_failed = 0
+foreach name $measures
+  if $name = sentinel
+    echo "error: measure $name found nothing"
+    let measures_failed = measures_failed + 1
+  end
+end
+
+* The crossing is compared with the midpoint of the two mid-swing
+* times of the same event, and the skew is the difference of the two
+* chains' delays for the same edge direction.
+let vbias = v(bl)[0]
+let power_mw = -i_avg*vsup*1e3
+let rise_p_ps = (p90_r - p10_r)*1e12
+let fall_p_ps = (p10_f - p90_f)*1e12
+let rise_n_ps = (n90_r - n10_r)*1e12
+let fall_n_ps = (n10_f - n90_f)*1e12
+let edge_p = (rise_p_ps gt fall_p_ps)*rise_p_ps + (rise_p_ps le fall_p_ps)*fall_p_ps
+let edge_n = (rise_n_ps gt fall_n_ps)*rise_n_ps + (rise_n_ps le fall_n_ps)*fall_n_ps
+let edge_max_ps = (edge_p gt edge_n)*edge_p + (edge_p le edge_n)*edge_n
+let duty_p_pct = 100*(t_p_f - t_p_r)/(t_p_r2 - t_p_r)
+let duty_n_pct = 100*(t_n_r - t_n_f)/(t_n_f2 - t_n_f)
+let offset_r = t_x_r - (t_p_r + t_n_f)/2
+let offset_f = t_x_f - (t_p_f + t_n_r)/2
+let cross_offset_ps = 1e12*((abs(offset_r) gt abs(offset_f))*abs(offset_r) + (abs(offset_r) le abs(offset_f))*abs(offset_f))
+let cross_level_pct = 100*v_x_r/vsup
+let skew_r = (t_p_r - t_lop_r) - (t_n_r - t_lon_r)
+let skew_f = (t_p_f - t_lop_f) - (t_n_f - t_lon_f)
+let skew_ps = 1e12*((abs(skew_r) gt abs(skew_f))*abs(skew_r) + (abs(skew_r) le abs(skew_f))*abs(skew_f))
+let delay_ps = 1e12*(t_p_r - t_lop_r)
+let swing_p = lp_max - lp_min
+let swing_n = ln_max - ln_min
+let lo_swing_pct = 100*((swing_p lt swing_n)*swing_p + (swing_p ge swing_n)*swing_n)/vsup
+let gate_pp_p_v = gp_max - gp_min
+let gate_pp_n_v = gn_max - gn_min
+let gate_pp_v = (gate_pp_p_v lt gate_pp_n_v)*gate_pp_p_v + (gate_pp_p_v ge gate_pp_n_v)*gate_pp_n_v
+let gate_mid_p_mv = 1e3*((gp_max + gp_min)/2 - vbias)
+let gate_mid_n_mv = 1e3*((gn_max + gn_min)/2 - vbias)
+let gate_start_max_v = gp_peak
+let gate_start_min_v = gn_dip
+
+print measures_failed
+print power_mw
+print rise_p_ps fall_p_ps rise_n_ps fall_n_ps edge_max_ps
+print lo_swing_pct duty_p_pct duty_n_pct
+print cross_offset_ps cross_level_pct skew_ps delay_ps
+print gate_pp_p_v gate_pp_n_v gate_pp_v gate_mid_p_mv gate_mid_n_mv
+print gate_start_max_v gate_start_min_v
+
+* Gate settling, period by period. The mean of a settled gate is vbl,
+* because no DC flows in the coupling capacitor, and a period counts as
+* settled within 5 mV. The record is put on a grid of 400 points a
+* period for this.
+linearize v(g_p) v(g_n) v(bl)
+let tolerance = 5m
+let last = -1
+let first_p = 0
+let first_n = 0
+let count = floor(length(v(g_p))/400)
+let k = 0
+while k lt count
+  let from = k*400
+  let upto = from + 399
+  let mean_p = mean(v(g_p)[from,upto]) - v(bl)[0]
+  let mean_n = mean(v(g_n)[from,upto]) - v(bl)[0]
+  if k = 0
+    let first_p = mean_p
+    let first_n = mean_n
+  end
+  if abs(mean_p) gt tolerance
+    let last = k
+  end
+  if abs(mean_n) gt tolerance
+    let last = k
+  end
+  let k = k + 1
+end
+let settle_ns = (last + 1)*lo_period*1e9
+let gate_kick_p_mv = first_p*1e3
+let gate_kick_n_mv = first_n*1e3
+
+print settle_ns gate_kick_p_mv gate_kick_n_mv
+.endc
+
+.end
