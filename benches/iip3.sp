@@ -11,8 +11,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 100 ns settling, windows at 100 and 200 ns, one spare ns ahead of the first
-tran 5p 300n 99n
+* 200 ns settling, windows at 200 and 300 ns, one spare ns ahead of the first
+tran 5p 400n 199n
 let vdiff = v(ifp) - v(ifn)
 wrdata iip3.txt vdiff v(xdut.vbm) v(xdut.vba) v(xdut.xcore.fold_p) v(xdut.xcore.fold_n)
 

@@ -22,12 +22,12 @@ vfold_n fold_n 0 0.8
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 300n 99n
+tran 2p 400n 199n
 let vdiff = i(vfold_p) - i(vfold_n)
 wrdata split_on.txt vdiff v(vbm) v(vba)
 alterparam aux=0
 reset
-tran 2p 300n 99n
+tran 2p 400n 199n
 let vdiff = i(vfold_p) - i(vfold_n)
 wrdata split_off.txt vdiff v(vbm) v(vba)
 .endc

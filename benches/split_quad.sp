@@ -37,7 +37,7 @@ xlobuf vdd 0 lop lon lo_p lo_n hodmix_lobuf
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 300n 99n
+tran 5p 400n 199n
 let vdiff = v(ifp) - v(ifn)
 wrdata split_quad.txt vdiff v(vbm) v(fold_p) v(fold_n)
 .endc

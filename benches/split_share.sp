@@ -6,7 +6,7 @@
 
 .control
 set num_threads=1
-tran 2p 300n 99n
+tran 2p 400n 199n
 linearize @m.xdut.xcore.xquad.xsw_pp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xquad.xsw_pn.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xgm.xmt_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xgm.xat_p.msky130_fd_pr__nfet_01v8[id]
 let first = 50500
 let last = length(time) - 2

@@ -7,12 +7,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 5p 300n 99n
+tran 5p 400n 199n
 let vdiff = v(ifp) - v(ifn)
 wrdata iip3_bench.txt vdiff v(xdut.vbm) v(xdut.vba) v(xdut.xcore.fold_p) v(xdut.xcore.fold_n)
 
 option reltol=1e-5
-tran 2.5p 300n 99n
+tran 2.5p 400n 199n
 let vdiff = v(ifp) - v(ifn)
 wrdata iip3_tight.txt vdiff v(xdut.vbm) v(xdut.vba) v(xdut.xcore.fold_p) v(xdut.xcore.fold_n)
 .endc

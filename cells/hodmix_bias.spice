@@ -3,18 +3,19 @@
 .subckt hodmix_bias vdd vss ibias shift2 shift1 shift0 aux_en vbm vba vbp vbc vbn vbl
 
 * reference and NMOS sinks
-* L = 4 keeps the fold sink's ratio within 2 % while vbp, its drain, moves from
-* 0.28 V (ss, cold) to 0.81 V (ff, hot)
-xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4
-+ ad=3.48 as=5.22 pd=25.16 ps=37.74
+* L = 2 keeps the fold sink's ratio within a few % while vbp, its drain, moves
+* from 0.28 V (ss, cold) to 0.81 V (ff, hot). At L = 4 the 14 pF of gate on
+* ibias took over 100 ns to recover from the kick of the LO start.
+xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
 * fold replica sink, 11.5625 x 1.015 of the reference: 1.85 mA x 4/32 over
 * 20 uA, plus 1.5 % for its V_DS at typical being below the reference's
-xsink_fold vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=281.7 l=4 nf=46
-+ ad=40.8465 as=42.6224 pd=295.04 ps=307.868
+xsink_fold vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=140.85 l=2 nf=23
++ ad=21.3112 as=21.3112 pd=153.934 ps=153.934
 * cascode bias sink, ratio 4
 * At ss it runs out of V_DS, and vbc bottoms out near 0.12 V.
-xsink_casc vbc ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=16
-+ ad=13.92 as=15.66 pd=100.64 ps=113.22
+xsink_casc vbc ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8
++ ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * fold source replica
 * 4 of the source's 32 fingers (1:8) under 1/8 of its cascode, so the source and

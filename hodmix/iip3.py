@@ -18,7 +18,7 @@ class Plan:
     pin_dbm: float = -30.0
     if_tones: tuple = (20e6, 30e6)
     window: float = 100e-9
-    starts: tuple = (100e-9, 200e-9)
+    starts: tuple = (200e-9, 300e-9)
     signal: str = "vdiff"
     settle_nodes: tuple = ("vbm", "vba", "fold_p", "fold_n")
     settle_limit: float = 0.5e-3
@@ -184,7 +184,7 @@ def main(argv=None):
     parser.add_argument("--pin", type=float, default=-30.0, help="available power of each tone, dBm")
     parser.add_argument("--tones", type=float, nargs=2, default=[20e6, 30e6], help="IF of the two tones, Hz")
     parser.add_argument("--window", type=float, default=100e-9)
-    parser.add_argument("--starts", type=float, nargs=2, default=[100e-9, 200e-9])
+    parser.add_argument("--starts", type=float, nargs=2, default=[200e-9, 300e-9])
     parser.add_argument("--settle", nargs="*", default=["vbm", "vba", "fold_p", "fold_n"])
     args = parser.parse_args(argv)
     plan = _plan_from(args)

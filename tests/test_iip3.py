@@ -13,11 +13,11 @@ PIN = -30.0
 FUND = 0.02
 
 
-def write_case(name, signal, nodes=None, stop=301e-9, seed=1):
+def write_case(name, signal, nodes=None, stop=401e-9, seed=1):
     # ngspice-like time grid: 2 to 8 ps steps with a repeated breakpoint now and then
     rng = np.random.default_rng(seed)
     steps = rng.uniform(2e-12, 8e-12, size=int(stop / 2e-12))
-    time = 99e-9 + np.concatenate(([0.0], np.cumsum(steps)))
+    time = 199e-9 + np.concatenate(([0.0], np.cumsum(steps)))
     time = time[time <= stop]
     time = np.sort(np.concatenate((time, time[::5000])))
     columns = {"vdiff": signal(time)}
@@ -73,7 +73,7 @@ def test_missing_record():
 
 
 def test_truncated_record():
-    path = write_case("truncated", two_tone(-60, -60), stop=260e-9)
+    path = write_case("truncated", two_tone(-60, -60), stop=360e-9)
     with pytest.raises(MeasurementError, match="truncated"):
         measure(read_record(path))
     assert main(["--dir", CASES, os.path.basename(path)]) != 0
@@ -91,7 +91,7 @@ def test_cut_line():
 
 
 def test_unsettled_bias_node():
-    drift = {"vba": lambda t: 0.6 + 2e-3 * (t - 100e-9) / 100e-9}
+    drift = {"vba": lambda t: 0.6 + 2e-3 * (t - 200e-9) / 100e-9}
     path = write_case("unsettled", two_tone(-60, -60), nodes=drift)
     with pytest.raises(MeasurementError, match="unsettled"):
         measure(read_record(path))
@@ -101,7 +101,7 @@ def test_unsettled_bias_node():
 def test_im3_under_floor():
     # a slow beat that does not repeat from one window to the next
     def beat(t):
-        return 2e-4 * np.cos(2 * np.pi * 12.5e6 * t) * (t > 200e-9)
+        return 2e-4 * np.cos(2 * np.pi * 12.5e6 * t) * (t > 300e-9)
     path = write_case("under_floor", two_tone(-70, -70, extra=beat))
     with pytest.raises(MeasurementError, match="floor"):
         measure(read_record(path))
