@@ -9,7 +9,7 @@ VDD ?= 1.8
 # a process name picks the corners of the locked list that use it
 corners = $(if $(filter tt ss ff,$(1)),$(shell sed -n 's/^name = "\($(1)[a-z_]*\)"/\1/p' signoff/hodmix.limits.toml),$(1))
 
-.PHONY: size sim iip3 test
+.PHONY: size sim iip3 split test
 
 size:
 	python3 -m hodmix.size --freq $(F) --out build/size
@@ -31,4 +31,10 @@ test:
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
+	done
+
+# IIP3 split between the MGTR stage and the quad, and the RF current share, at typical
+split:
+	for bench in split_gm split_quad split_share; do \
+	  signoff sim $(CONFIG) $$bench --corner tt --out build/$$bench || exit 1; \
 	done

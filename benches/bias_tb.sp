@@ -4,6 +4,8 @@ Hodmix bias generator into its real loads
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/hodmix_bias.spice
 .include ../cells/hodmix_fold.spice
+.include ../cells/hodmix_gm.spice
+.include ../cells/hodmix_load.spice
 .param vdd=1.8
 
 * supplies, the bias block on its own source
@@ -19,38 +21,20 @@ vaux_en aux_en 0 {vdd}
 
 xbias vdd_bias 0 ibias shift2 shift1 shift0 aux_en vbm vba vbp vbc vbn vbl hodmix_bias
 
-* MT pair behind its 100 ohm terminations
-xterm_p vbm mt_gate_p 0 sky130_fd_pr__res_high_po w=5.73 l=0.48
-xterm_n vbm mt_gate_n 0 sky130_fd_pr__res_high_po w=5.73 l=0.48
-xmt_p mt_drain_p mt_gate_p 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10
-+ ad=2.9 as=3.48 pd=22.9 ps=27.48
-xmt_n mt_drain_n mt_gate_n 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10
-+ ad=2.9 as=3.48 pd=22.9 ps=27.48
-vmt_p mt_drain_p 0 0.8
-vmt_n mt_drain_n 0 0.8
-
-* AT pair behind 5 kohm bias resistors
-xat_bias_p vba at_gate_p 0 sky130_fd_pr__res_high_po w=0.69 l=9.5
-xat_bias_n vba at_gate_n 0 sky130_fd_pr__res_high_po w=0.69 l=9.5
-xat_p at_drain_p at_gate_p 0 0 sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7
-+ ad=2.32 as=2.32 pd=18.32 ps=18.32
-xat_n at_drain_n at_gate_n 0 0 sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7
-+ ad=2.32 as=2.32 pd=18.32 ps=18.32
-vat_p at_drain_p 0 0.8
-vat_n at_drain_n 0 0.8
+* transconductor with its RF inputs grounded, drains held at 0.8 V
+xgm 0 0 gm_p gm_n vbm vba 0 hodmix_gm
+vgm_p gm_p 0 0.8
+vgm_n gm_n 0 0.8
 
 * fold sources, fold nodes held at 0.8 V
 xfold vdd fold_p fold_n vbp vbc hodmix_fold
 vfold_p fold_p 0 0.8
 vfold_n fold_n 0 0.8
 
-* bleed sinks on the IF outputs
-xbleed_p if_p vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10
-+ ad=14.5 as=17.4 pd=102.9 ps=123.48
-xbleed_n if_n vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10
-+ ad=14.5 as=17.4 pd=102.9 ps=123.48
-vif_p if_p 0 0.25
-vif_n if_n 0 0.25
+* IF loads and bleed sinks, IF held at 0.35 V
+xload if_p if_n vbn 0 hodmix_load
+vif_p if_p 0 0.35
+vif_n if_n 0 0.35
 
 * quad switch gates, 3 kohm each
 xgate_bias_pp vbl gate_pp 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
@@ -63,7 +47,9 @@ cgate_np gate_np 0 0.1p
 cgate_nn gate_nn 0 0.1p
 
 .save v(vdd) v(vbm) v(vba) v(vbp) v(vbc) v(vbn) v(vbl) v(fold_p) v(xfold.src_p)
-.save i(vbias_supply) i(vmt_p) i(vat_p) i(vfold_p) i(vif_p)
+.save i(vbias_supply) i(vfold_p)
+.save @m.xgm.xmt_p.msky130_fd_pr__nfet_01v8[id] @m.xgm.xat_p.msky130_fd_pr__nfet_01v8[id]
+.save @m.xload.xbl_p.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
@@ -79,10 +65,10 @@ let vbl = v(vbl)
 print vbm vba vbp vbc vbn vbl
 
 * load currents, per side
-let i_mt = -i(vmt_p)
-let i_at = -i(vat_p)
+let i_mt = @m.xgm.xmt_p.msky130_fd_pr__nfet_01v8[id]
+let i_at = @m.xgm.xat_p.msky130_fd_pr__nfet_01v8[id]
 let i_fold = i(vfold_p)
-let i_bleed = -i(vif_p)
+let i_bleed = @m.xload.xbl_p.msky130_fd_pr__nfet_01v8[id]
 let i_switch = i_fold - i_mt - i_at
 print i_mt i_at i_fold i_bleed i_switch
 
@@ -123,7 +109,7 @@ alter vshift0 dc = 0
 alter vaux_en dc = 0
 op
 let vba_aux_off = v(vba)
-let i_at_aux_off = -i(vat_p)
+let i_at_aux_off = @m.xgm.xat_p.msky130_fd_pr__nfet_01v8[id]
 print vba_aux_off i_at_aux_off
 .endc
 

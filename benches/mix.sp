@@ -8,14 +8,15 @@
 xdut vdd 0 rfp rfn lop lon ifp ifn ibias shift2 shift1 shift0 aux_en hodmix
 
 .options reltol=1e-4
-.save v(ifp) v(ifn) v(vdd) i(vdd)
+.save v(ifp) v(ifn) v(vdd) i(vdd) v(xdut.xcore.fold_p) v(xdut.xcore.xfold.src_p)
+.save @m.xdut.xcore.xfold.xcas_p.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
 set num_threads=1
 
 * 20 ns settling, then a 50 ns window holding one IF cycle
 tran 5p 70n 19n
-linearize v(ifp) v(ifn) v(vdd) i(vdd)
+linearize v(ifp) v(ifn) v(vdd) i(vdd) v(xdut.xcore.fold_p) v(xdut.xcore.xfold.src_p) @m.xdut.xcore.xfold.xcas_p.msky130_fd_pr__pfet_01v8[vdsat]
 let first = 200
 let last = length(time) - 2
 
@@ -27,5 +28,14 @@ let cg_db = 20 * log10(sqrt(inphase^2 + quadrature^2) / 14.142m)
 let power_mw = -1e3 * mean(i(vdd)[first,last]) * v(vdd)[first]
 echo "cg_db = $&cg_db"
 echo "power_mw = $&power_mw"
+
+* fold cascode's distance from its saturation edge, worst instant of the window,
+* so the fold node's ripple at twice the LO counts
+let cascode_vsd = v(xdut.xcore.xfold.src_p)[first,last] - v(xdut.xcore.fold_p)[first,last]
+let cascode_vdsat = abs(@m.xdut.xcore.xfold.xcas_p.msky130_fd_pr__pfet_01v8[vdsat][first,last])
+let cascode_margin_v = vecmin(cascode_vsd - cascode_vdsat)
+let fold_v = mean(v(xdut.xcore.fold_p)[first,last])
+echo "cascode_margin_v = $&cascode_margin_v"
+echo "fold_v = $&fold_v"
 .endc
 .end

@@ -5,8 +5,8 @@
 .include benches/fixture.spice
 
 * linear stand-in for hodmix_gm: the cell's passives, an ideal G_m(F) from
-* make size at typical, the MT and AT DC current, and their gate and drain
-* capacitance as plain capacitors
+* make size at typical, the MT and AT DC current (PTAT, as the bias gives it),
+* and their gate and drain capacitance as plain capacitors
 .subckt linear_gm rfp rfn fold_p fold_n vbm vss
 cdc_p rfp gp 5.45p
 cdc_n rfn gn 5.45p
@@ -16,8 +16,8 @@ rt_p gp vbm 100
 rt_n gn vbm 100
 gm_p fold_p vss gp vbm {gm_lin}
 gm_n fold_n vss gn vbm {gm_lin}
-idc_p fold_p vss {i_gm}
-idc_n fold_n vss {i_gm}
+bdc_p fold_p vss i={i_gm}*(temper+273.15)/300.15
+bdc_n fold_n vss i={i_gm}*(temper+273.15)/300.15
 cd_p fold_p vss 50f
 cd_n fold_n vss 50f
 .ends linear_gm
