@@ -15,16 +15,17 @@ size:
 	python3 -m hodmix.size --freq $(F) --out build/size
 
 # one point of process, temperature and supply, through the corner of that process
+# every bench runs even when one misses a row; the exit status tells
 sim:
-	for bench in mix iip3 s11; do \
+	status=0; for bench in mix iip3 s11; do \
 	  signoff sim $(CONFIG) $$bench --corner $(firstword $(call corners,$(CORNER))) \
-	    --at temp=$(TEMP) --at vdd=$(VDD) --samples 0 || exit 1; \
-	done
+	    --at temp=$(TEMP) --at vdd=$(VDD) --samples 0 || status=1; \
+	done; exit $$status
 
 iip3:
-	for corner in $(call corners,$(CORNER)); do \
-	  signoff sim $(CONFIG) iip3 --corner $$corner --samples 0 || exit 1; \
-	done
+	status=0; for corner in $(call corners,$(CORNER)); do \
+	  signoff sim $(CONFIG) iip3 --corner $$corner --samples 0 --out build/iip3_$$corner || status=1; \
+	done; exit $$status
 
 test:
 	python3 -m pytest -q tests

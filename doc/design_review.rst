@@ -1,0 +1,169 @@
+Design review
+=============
+
+The plan was reviewed once before any circuit existed, and a second reading of
+the plan added two cases. Each finding below was worked through the first
+circuit on transistors. Figures come from ``signoff run signoff/hodmix.toml``
+on the schematic netlists (no block is drawn yet), unless a row names another
+run. "Met" means the row's figure holds at every corner it names.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by, and result
+   * - 1
+     - The quad and fold node set IIP3, not the MGTR stage. With 0.5 mA per
+       switch the quad alone sits near 0 dBm, the MGTR step reads 1 to 3 dB,
+       and ss_cold falls to about -4 dBm.
+     - high
+     - 1 mA per switch side (measured 1.007 mA at tt), MT at 0.8 mA, cascoded
+       fold source, bleed sinks on the IF outputs. The bleed sinks run at
+       0.3 mA, not the plan's 0.5 mA, because at 0.25 V they set the IM3
+       themselves (see the table below).
+     - Rows iip3 (met, +3.7 dBm at ss_cold to +9.0 dBm at ss_hot) and
+       iip3_mismatch (met, worst seed +3.1 dBm). Row mgtr_iip3_gain is missed
+       at 2.1 dB and pending. Split run at tt (``make split``): MGTR stage
+       alone +10.7 dBm with the AT and +6.7 dBm without, quad with a linear
+       transconductor +8.6 dBm, so the quad is now 2 dB above the MT-alone
+       stage and not the plan's 10 dB.
+   * - 2
+     - No shunt capacitor in the L match, so S11 is -9.5 dB at tt and about
+       -8 dB at ss_hot.
+     - high
+     - 0.55 pF MIM from each MT gate to vss, R_t of 113 ohm to vbm.
+     - Row s11, met: -15.0 dB (ss_hot) to -20.4 dB (ff_cold).
+   * - 3
+     - An AT shift of ibias times R ignores the poly corner, so the AT's
+       g_m'' triples at ff and IIP3 falls near -3 dBm.
+     - high
+     - AT replica in hodmix_bias at the AT's density (0.55 uA/um times
+       T/300.15 K) with the code string on top. The law was chosen from the
+       ``make size`` table (doc/size_table.md, doc/notes/at-bias-law.md).
+     - ``make size``: worst residual -6.7 dB at ff_hot under the chosen law,
+       against +1.3 dB for a fixed shift. Row iip3 at ff_cold +4.8 dBm and
+       ff_hot +6.7 dBm, met.
+   * - 4
+     - IM3 at -30 dBm lies below the per-node solver tolerance, so a floor
+       10 dB under IM3 moves IIP3 by 1 to 2 dB unseen.
+     - high
+     - Two coherent 100 ns windows. Their difference is the floor, and the
+       measurement gives no figure unless both IM3 products clear it by
+       20 dB.
+     - tests/test_iip3.py (IM3 under the floor fails, passed). Every iip3 run
+       prints both margins: 35 to 68 dB at the five corners.
+   * - 5
+     - The fold-node and LO budgets did not close: a 6 mS switch at 0.5 mA is
+       200 um wide, the current share falls to 0.75, and with C_c equal to
+       C_g the gate follows the fold node.
+     - medium
+     - Switches of 70 um at 1 mA (g_m 6.7 mS). C_c of 1 pF, 13 times the
+       75 fF gate of an on switch.
+     - RF current share reaching the quad (split_share): 85 % at tt and 82 %
+       at ss_cold, above the 75 % budget. Rows conversion_gain (met, 4.4 dB
+       at ff_cold to 7.7 dB at ss_cold) and power (met, 11.5 mW). The LO
+       buffer draws 3.7 mW against its 3.5 mW budget.
+   * - 6
+     - A short fold source with 1:40 mirrors gives sigma(I_sw) near 134 uA,
+       so some seeds leave the switch-current window.
+     - medium
+     - Fold source at L = 0.5 um under an L = 0.15 um cascode, replica ratio
+       1:8, every other mirror 1:10 or less.
+     - Row iip3_mismatch, met. I_sw over the eight seeds: 0.86 to 1.03 mA,
+       sigma near 50 uA, a little over the 40 uA budget but inside 0.8 to
+       1.2 mA.
+   * - 7
+     - A model fitted to hodmix_gm alone misses the quad's distortion by 6 to
+       10 dB.
+     - medium
+     - The model is to be fitted to hodmix_core with the LO static. Not built.
+     - Row model_iip3_agreement, pending (no model yet).
+   * - 8
+     - With an AC-coupled LO every switch gate sits at vbl in the operating
+       point, so .noise sees zero gain.
+     - medium
+     - Separate gate returns vblp and vbln on hodmix_quad, joined in hodmix.
+       The noise bench wires them to vss and vdd.
+     - Stretch row nf_dsb: 16.6 dB estimate at tt, missed (stretch).
+   * - 9
+     - A failed operating point silently becomes a transient one, and the LO
+       coupling starts 0.8 V off its running level.
+     - medium
+     - Transients start from the operating point. The measurement checks
+       vbm, vba and both fold nodes within 0.5 mV at the two window starts.
+       LO coupling time constant 3.5 ns. The two-tone benches settle for
+       200 ns, not 20 ns (see doc/notes/bias-settling.md).
+     - tests/test_iip3.py (unsettled record fails, passed). Every iip3 run
+       applies the check.
+   * - 10
+     - At 3 CPU minutes per 150 ns the whole run is over 30 minutes on two
+       cores.
+     - medium
+     - Runs start from the operating point, and the CPU time of each bench is
+       recorded in the README.
+     - A two-tone run takes about 30 s of CPU at 400 ns, and the whole
+       ``signoff run`` about 15 CPU minutes (README).
+   * - 11
+     - Rows that the specification sets on the extracted core (conversion
+       gain, IIP3, S11, spread) pass on the schematic core, because the
+       benches include the schematic hodmix_core.
+     - high
+     - Not built yet. The rule is written into the pending item drawn_core:
+       mix, iip3, s11 and spread must simulate the extracted hodmix_core once
+       it is drawn, a missing extraction must fail, and mgtr stays on the
+       schematic.
+     - signoff/pending, item drawn_core.
+   * - 12
+     - The window-difference floor cannot see an integration error that
+       repeats every 100 ns. In an early tt run with ideal bias sources and
+       100 ns of settling the two windows agreed to about -250 dBV, so the
+       floor test says nothing about accuracy.
+     - high
+     - Bench ``tolerance`` repeats the iip3 run at half the maximum step and
+       a tenth of reltol. Row iip3_solver_agreement holds the IM3 products of
+       the two runs within 0.5 dB at tt and ss_cold.
+     - Row iip3_solver_agreement, met: 0.02 to 0.13 dB.
+
+Found in simulation
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix taken
+     - Covered by, and result
+   * - Bleed sinks of 0.5 mA at a 0.25 V common mode sit at the edge of
+       saturation, and their curved output conductance held the mixer at
+       +0.1 dBm with an MGTR step of -0.5 dB.
+     - high
+     - 0.3 mA sinks, IF common mode 0.35 V (doc/notes/bleed-sink-im3.md).
+     - Row iip3, met at +6.2 dBm at tt.
+   * - The bias nodes vbl, vbc, vba and ibias relaxed over 50 to 100 ns after
+       the LO start, so the iip3 run gave no figure.
+     - medium
+     - Lower impedance on each node, and 200 ns of settling
+       (doc/notes/bias-settling.md).
+     - Every iip3 run, floor margins of 35 dB and more.
+   * - The fold cascode leaves saturation at ss_hot, where vbc bottoms out
+       near 0.12 V and the fold node runs at 0.93 V.
+     - medium
+     - Not fixed yet. A project row now measures the margin.
+     - Row fold_cascode_margin, missed and pending: -0.18 V at ss_hot and
+       0.05 V at ff_hot against 0.15 V.
+   * - ngspice without HSPICE compatibility models a 10-finger device as one
+       wide device, 17 % off in current, so block decks run by hand disagreed
+       with signoff.
+     - low
+     - Block testbenches are run through ``signoff sim``, which sets that
+       mode.
+     - gm_block, bias_block and lobuf_block in signoff/hodmix.toml.
