@@ -9,6 +9,7 @@ import pytest
 from hodmix.iip3 import MeasurementError, Plan, main, measure, read_record
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+os.makedirs(CASES, exist_ok=True)
 PIN = -30.0
 FUND = 0.02
 

@@ -8,6 +8,7 @@ import pytest
 from hodmix.noise import MeasurementError, estimate, main, read_raw
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+os.makedirs(CASES, exist_ok=True)
 
 
 def write_raw(name, values, complex_values=False):
