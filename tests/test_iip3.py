@@ -141,3 +141,16 @@ def test_agreement_of_two_records(capsys):
     assert main(["--agree", "--dir", CASES, os.path.basename(bench), os.path.basename(tight)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["im3_shift_db"]) == pytest.approx(0.8, abs=0.02)
+
+
+def test_value_not_finite():
+    path = write_case("not_finite", two_tone(-60, -60))
+    with open(path) as handle:
+        lines = handle.readlines()
+    fields = lines[500].split()
+    fields[1] = "nan"
+    lines[500] = " ".join(fields) + "\n"
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    with pytest.raises(MeasurementError, match="not finite"):
+        read_record(path)
