@@ -58,7 +58,7 @@ Findings on the plan
        measurement gives no figure unless both IM3 products clear it by
        20 dB.
      - tests/test_iip3.py (IM3 under the floor fails, passed). Every iip3 run
-       prints both margins: 35 to 68 dB at the five corners.
+       prints both margins: 33 to 84 dB at the five corners in the CI run.
    * - 5
      - The fold-node and LO budgets did not close: a 6 mS switch at 0.5 mA is
        200 um wide, the current share falls to 0.75, and with C_c equal to
@@ -153,7 +153,7 @@ Found in simulation
      - medium
      - Lower impedance on each node, and 200 ns of settling
        (doc/notes/bias-settling.md).
-     - Every iip3 run, floor margins of 35 dB and more.
+     - Every iip3 run, floor margins of 33 dB and more.
    * - The fold cascode leaves saturation at ss_hot, where vbc bottoms out
        near 0.12 V and the fold node runs at 0.93 V.
      - medium
