@@ -5,7 +5,7 @@
 * reference and NMOS sinks
 * L = 2 keeps the fold sink's ratio within a few % while vbp, its drain, moves
 * from 0.28 V (ss, cold) to 0.81 V (ff, hot). At L = 4 the 14 pF of gate on
-* ibias took over 100 ns to recover from the kick of the LO start.
+* ibias still drifted 50 ns after the kick of the LO start.
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
 * fold replica sink, 11.5625 x 1.015 of the reference: 1.85 mA x 4/32 over

@@ -7,14 +7,16 @@ floor.
 
 Cause: the LO start pumps charge into the bias network, which then relaxes
 through high impedance and large decoupling. Runs from the operating point
-with the bias nodes saved showed these time constants:
+with the bias nodes saved showed the slow nodes below. The time constants
+are R times C of each node, not fitted decays, and the last column is what
+the change should give:
 
 | Node | Cause | Before | After |
 |---|---|---|---|
 | vbl | 35 kohm divider and 13 uA replica, 1.8 pF | over 100 ns | 10 ns (130 uA branch, 0.2 pF) |
 | vbc | 26 kohm above a 20 uA diode, 1.8 pF | 65 ns | under 20 ns (78 uA, 6.5 kohm, 0.2 pF) |
 | vba | 5 kohm behind 2 x 3.7 pF of AT coupling | 35 ns | a few ns (55 uA feed, 1.8 pF coupling) |
-| ibias | 14 pF of L = 4 gate on the reference | about 50 ns | about 12 ns (L = 2) |
+| ibias | 14 pF of L = 4 gate on the reference | about 45 ns | about 12 ns (L = 2) |
 
 Both vbl and vbc also shift by several mV between the operating point and the
 running state, because the switch gates and the cascodes rectify the LO ripple

@@ -20,10 +20,11 @@ circuit of attempt 2:
 | quad, fold and IF side with a linear transconductor (split_quad) | +8.6 | +8.6 |
 | whole mixer (mgtr) | +6.2 | +4.1 |
 
-The stage itself steps only 4.0 dB, while `make size` predicts a residual
-G_m'' 15.7 dB under the MT's own, which would be near 8 dB. The stage
-measurement includes the AT's higher-order terms and the gate coupling that
-the small-signal fit leaves out. On top of that the quad and IF side sit at
+The stage itself steps only 4.0 dB, while `make size` finds a residual
+G_m'' 15.7 dB under the MT's own, which would suggest near 8 dB. The
+two-tone of the stage also holds the AT's higher-order terms and its gate
+coupling, which the fit leaves out. Which of them costs the difference was
+not run apart. On top of that the quad and IF side sit at
 +8.6 dBm, only 2 dB above the MT-alone stage, so the whole mixer cannot show
 more than about 2 dB whatever the AT does. That the step hardly moves over the
 code range (attempt 3) confirms that the AT bias is not the limit.
