@@ -24,12 +24,4 @@ xcc_n gate_n lo_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xrb_p gate_p vblp vss sky130_fd_pr__res_high_po w=1.41 l=11.8
 xrb_n gate_n vbln vss sky130_fd_pr__res_high_po w=1.41 l=11.8
 
-* wire-load estimates, to be removed when the quad is drawn
-cw_fold_p fold_p vss 30f
-cw_fold_n fold_n vss 30f
-cw_gate_p gate_p vss 10f
-cw_gate_n gate_n vss 10f
-cw_lo_p lo_p vss 20f
-cw_lo_n lo_n vss 20f
-
 .ends hodmix_quad
