@@ -9,7 +9,10 @@ VDD ?= 1.8
 # a process name picks the corners of the locked list that use it
 corners = $(if $(filter tt ss ff,$(1)),$(shell sed -n 's/^name = "\($(1)[a-z_]*\)"/\1/p' signoff/hodmix.limits.toml),$(1))
 
-.PHONY: size sim iip3 split test
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE := signoff/hodmix_core.toml
+
+.PHONY: size sim iip3 split test layout extract lvs layout-png
 
 size:
 	python3 -m hodmix.size --freq $(F) --out build/size
@@ -27,7 +30,7 @@ iip3:
 	  signoff sim $(CONFIG) iip3 --corner $$corner --samples 0 --out build/iip3_$$corner || status=1; \
 	done; exit $$status
 
-test:
+test: layout
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -39,3 +42,19 @@ split:
 	for bench in split_gm split_quad split_share; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --out build/$$bench || exit 1; \
 	done
+
+# drawn core: GDS in build/gds, extraction (capacitance only) in build/extracted
+layout:
+	mkdir -p build
+	rm -f build/gds/hodmix_core.gds
+	$(MAGIC) layout/hodmix_core.tcl < /dev/null > build/layout.log 2>&1
+	test -s build/gds/hodmix_core.gds || (tail -20 build/layout.log; exit 1)
+
+extract: layout
+	signoff extract $(CORE)
+
+lvs: layout
+	signoff run $(CORE) --only lvs
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} doc/layout_png.py build/gds/hodmix_core.gds doc/hodmix_core.png

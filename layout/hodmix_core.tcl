@@ -1,4 +1,4 @@
-# hodmix_core: transconductor, fold sources and quad from the kit's device generators
+# hodmix_core layout from the kit's device generators
 
 # sizes, as in cells/hodmix_gm.spice, hodmix_fold.spice and hodmix_quad.spice
 set mt_w 20;    set mt_l 0.15;  set mt_nf 10
@@ -58,36 +58,46 @@ proc device {name generator params x y {orient 0}} {
     identify $name
 }
 
-# Finger geometry follows the generator: contact pitch from the stretched gate
-# length, gate contacts alternating below and above when the gate is short.
+# Finger geometry as the generator draws it: the contact pitch comes from the
+# gate length, stretched to 0.185 um when there are several fingers, and short
+# gates take their contacts below and above in turn.
+proc pitch {l nf} {
+    set half [expr {($nf == 1 ? $l : max($l, 0.185)) / 2.0}]
+    expr {2 * (ceil($half / 0.005 - 1e-6) * 0.005 + [dict get $sky130::ruleset gate_to_diffcont])}
+}
+
+proc span {l nf} { expr {$nf * [pitch $l $nf] + 0.29} }
+
 proc mos {name type w l nf x y {flip 0}} {
     device $name sky130_fd_pr__${type}_01v8 [list w $w l $l nf $nf guard 0] $x $y [expr {$flip ? "h" : 0}]
-    set half [expr {($nf == 1 ? $l : max($l, 0.185)) / 2.0}]
-    set half [expr {ceil($half / 0.005 - 1e-6) * 0.005}]
-    set pitch [expr {2 * ($half + 0.145)}]
-    set sign [expr {$flip ? -1 : 1}]
+    set step [expr {($flip ? -1 : 1) * [pitch $l $nf]}]
     set contacts {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend contacts [expr {$x + $sign * ($k - $nf / 2.0) * $pitch}] }
     set gates {}
-    for {set k 0} {$k < $nf} {incr k} { lappend gates [expr {$x + $sign * ($k - ($nf - 1) / 2.0) * $pitch}] }
-    set pad [expr {$w / 2.0 + ($type eq "pfet" ? 0.32 : 0.275)}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend contacts [expr {$x + ($k - $nf / 2.0) * $step}]
+        if {$k < $nf} { lappend gates [expr {$x + ($k - ($nf - 1) / 2.0) * $step}] }
+    }
+    set pad [expr {$w / 2.0 + ($type eq "pfet" ? 0.32 : [dict get $sky130::ruleset gate_to_polycont])}]
+    set dev [dict create contacts $contacts gates $gates y $y l $l top [expr {$y + $pad}] bottom [expr {$y - $pad}] \
+        alternate [expr {$nf > 1 && $l < 0.26}] left [expr {$x - [span $l $nf] / 2.0}] right [expr {$x + [span $l $nf] / 2.0}]]
 
-    # widen every gate pad outward: an unused one is under the m1 area rule
-    set alternate [expr {$nf > 1 && $l < 0.26}]
+    # Widen every gate pad outward: a pad left unused is under the m1 area rule.
     for {set k 0} {$k < $nf} {incr k} {
         foreach side {-1 1} {
-            if {$alternate && ($k % 2 == 0) != ($side < 0)} { continue }
+            if {[dict get $dev alternate] && [pad_side $dev $k 0] != $side} { continue }
             set g [lindex $gates $k]
             rect m1 [expr {$g - 0.145}] [expr {$y + $side * ($pad - 0.115)}] [expr {$g + 0.145}] [expr {$y + $side * ($pad + 0.215)}]
         }
     }
-    dict create contacts $contacts gates $gates pitch $pitch y $y w $w l $l \
-        top [expr {$y + $pad}] bottom [expr {$y - $pad}] alternate [expr {$nf > 1 && $l < 0.26}] \
-        left [expr {$x - ($nf * $pitch + 0.29) / 2.0}] right [expr {$x + ($nf * $pitch + 0.29) / 2.0}]
+    return $dev
 }
 
-# pad of finger k: 1 above the channel, -1 below
-proc pad_side {dev k} { expr {[dict get $dev alternate] && $k % 2 == 0 ? -1 : 1} }
+# pad of finger k, 1 above the channel and -1 below; a finger with both takes
+# the one facing the track
+proc pad_side {dev k ytrack} {
+    if {[dict get $dev alternate]} { return [expr {$k % 2 ? 1 : -1}] }
+    expr {$ytrack > [dict get $dev y] ? 1 : -1}
+}
 proc pad_y {dev side} { dict get $dev [expr {$side > 0 ? "top" : "bottom"}] }
 
 # source or drain contact k onto a horizontal track
@@ -96,10 +106,10 @@ proc tap {dev k ytrack} {
     via1 $x $ytrack
 }
 
-# gate k onto a horizontal track on the side of its contact
+# gate k onto a horizontal track
 proc gate {dev k ytrack} {
     set x [lindex [dict get $dev gates] $k]
-    set ypad [pad_y $dev [pad_side $dev $k]]
+    set ypad [pad_y $dev [pad_side $dev $k $ytrack]]
     set reach [expr {$ytrack > $ypad ? 0.16 : -0.16}]
     rect m1 [expr {$x - 0.13}] $ypad [expr {$x + 0.13}] [expr {$ytrack + $reach}]
     via1 $x $ytrack
@@ -138,35 +148,33 @@ proc ring {kind x1 y1 x2 y2} {
 }
 
 # MIM geometry of the generator about its origin: sign 1 keeps the
-# bottom-plate strip at +x, -1 mirrors it; turn lays the array along x,
-# strip below.
+# bottom-plate strip at +x, -1 mirrors it; turn lays an array along x with
+# the strip below.
 proc mim {name side count x y sign {turn 0}} {
     set orient [expr {$turn ? 90 : ($sign > 0 ? 0 : "h")}]
     device $name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side ny $count tconnect 1 bconnect 1] $x $y $orient
     set half [expr {$side / 2.0}]
     if {$turn} {
-        return [dict create strip [expr {$y - $half - 0.67}] bottom [expr {$y - $half - 0.93}] top [expr {$y + $half + 0.93}]]
+        return [dict create strip [expr {$y - $half - 0.67}] top [expr {$y + $half + 0.93}]]
     }
-    dict create bottom [expr {$y - $half - 0.2}] top [expr {$y + $half + 0.2}] \
-        plate_bottom [expr {$y - $half + 0.3}] plate_top [expr {$y + $half - 0.3}] \
+    dict create top [expr {$y + $half + 0.2}] plate_bottom [expr {$y - $half + 0.3}] plate_top [expr {$y + $half - 0.3}] \
         strip [expr {$x + $sign * ($half + 0.67)}] margin [expr {$x + $sign * ($half - 0.15)}] \
-        inside [expr {$x - $sign * ($half + 0.4)}] outside [expr {$x - $sign * ($half + 2.35)}] \
-        edge [expr {$x - $sign * ($half + 0.93)}] near [expr {$x + $sign * ($half + 0.93)}]
+        inside [expr {$x - $sign * ($half + 0.4)}] outside [expr {$x - $sign * ($half + 2.35)}]
 }
 
 proc resistor {name w l x y} {
     device $name sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] [list w $w l $l guard 0] $x $y
     set reach [expr {($l - 0.16) / 2.0 + 1.08}]
-    dict create top [expr {$y + $reach}] bottom [expr {$y - $reach}] x $x
+    dict create top [expr {$y + $reach}] bottom [expr {$y - $reach}]
 }
 
 drc off
 load hodmix_core
-select top cell
-erase *
 
-# MGTR row: units of two fingers sharing the drain, MT and AT of both sides
-# in a mirrored sequence, so every device's centroid is the row centre.
+# MGTR row
+# Units of one or two fingers, MT and AT of both sides, run in a sequence that
+# the right half mirrors, so each device's centroid is the row centre; an odd
+# unit count of a device puts its last unit in the middle.
 set gm_w [expr {$mt_w / double($mt_nf)}]
 if {abs($gm_w - $at_w / double($at_nf)) > 1e-6} { error "MT and AT need one finger width for the shared row" }
 
@@ -177,12 +185,10 @@ proc halves {fingers} {
     list [expr {$pairs / 2}] [expr {$singles / 2}] [expr {$singles % 2}]
 }
 
-lassign [halves $mt_nf] mt_pairs mt_singles mt_centre
-lassign [halves $at_nf] at_pairs at_singles at_centre
-set slots {}
-foreach {kind count nf} [list at $at_pairs 2 at $at_singles 1] { for {set i 0} {$i < $count} {incr i} { lappend slots [list $kind $nf] } }
-set mt_slots {}
-foreach {count nf} [list $mt_pairs 2 $mt_singles 1] { for {set i 0} {$i < $count} {incr i} { lappend mt_slots [list mt $nf] } }
+lassign [halves $mt_nf] mt_pairs mt_singles mt_middle
+lassign [halves $at_nf] at_pairs at_singles at_middle
+set slots [concat [lrepeat $at_pairs {at 2}] [lrepeat $at_singles {at 1}]]
+set mt_slots [concat [lrepeat $mt_pairs {mt 2}] [lrepeat $mt_singles {mt 1}]]
 set spread [expr {double([llength $slots] + [llength $mt_slots]) / max(1, [llength $mt_slots])}]
 for {set i 0} {$i < [llength $mt_slots]} {incr i} {
     set slots [linsert $slots [expr {int(($i + 0.5) * $spread)}] [lindex $mt_slots $i]]
@@ -196,24 +202,17 @@ foreach slot $slots {
     lappend half {*}[expr {$order ? [lreverse $pair] : $pair}]
     set order [expr {!$order}]
 }
-set centre {}
-if {$mt_centre} { lappend centre {p mt 1} {n mt 1} }
-if {$at_centre} { lappend centre {p at 1} {n at 1} }
-set units [concat [list {d dummy 2}] $half $centre [lreverse $half] [list {d dummy 2}]]
+set middle {}
+if {$mt_middle} { lappend middle {p mt 1} {n mt 1} }
+if {$at_middle} { lappend middle {p at 1} {n at 1} }
+set units [concat [list {d dummy 2}] $half $middle [lreverse $half] [list {d dummy 2}]]
 
 set ym 0
 set unit_space 0.3
-set widths {}
-foreach unit $units { lappend widths [expr {[lindex $unit 2] == 1 ? 0.73 : 2 * 0.48 + 0.29}] }
-set row_width [expr {[tcl::mathop::+ {*}$widths] + $unit_space * ([llength $units] - 1)}]
-set x [expr {-$row_width / 2.0}]
-set gm_units {}
-set i 0
-foreach unit $units width $widths {
-    set x [expr {$x + $width / 2.0}]
-    lappend gm_units [list $unit [mos gm$i nfet $gm_w $mt_l [lindex $unit 2] $x $ym]]
-    set x [expr {$x + $width / 2.0 + $unit_space}]
-    incr i
+set row_width [expr {-$unit_space}]
+foreach unit $units {
+    set l [expr {[lindex $unit 1] eq "at" ? $at_l : $mt_l}]
+    set row_width [expr {$row_width + [span $l [lindex $unit 2]] + $unit_space}]
 }
 set gm_left [expr {-$row_width / 2.0}]
 set gm_right [expr {$row_width / 2.0}]
@@ -228,30 +227,29 @@ set track(gn) [expr {$ym + $gm_w / 2.0 + 1.0}]
 set track(ga_n) [expr {$ym + $gm_w / 2.0 + 1.6}]
 set gm_ring [expr {$gm_w / 2.0 + 3.4}]
 
-foreach entry $gm_units {
-    lassign $entry unit dev
+# A two-finger unit has one gate pad on each side; a poly strap at the pad
+# facing its gate track joins the other finger to it.
+set x $gm_left
+set i 0
+foreach unit $units {
     lassign $unit side kind nf
-    set last [expr {$nf == 1 ? 1 : 2}]
+    set l [expr {$kind eq "at" ? $at_l : $mt_l}]
+    set width [span $l $nf]
+    set dev [mos gm$i nfet $gm_w $l $nf [expr {$x + $width / 2.0}] $ym]
+    set x [expr {$x + $width + $unit_space}]
+    incr i
     if {$side eq "d"} {
-        for {set k 0} {$k <= $last} {incr k} { tap $dev $k $track(vss) }
+        for {set k 0} {$k <= $nf} {incr k} { tap $dev $k $track(vss) }
         strap $dev 1
-        set xg [lindex [dict get $dev gates] 1]
-        vline m1 $xg [dict get $dev top] [expr {$ym + $gm_ring}] 0.26
+        vline m1 [lindex [dict get $dev gates] 1] [dict get $dev top] [expr {$ym + $gm_ring}] 0.26
         continue
     }
-    set drain [expr {$nf == 1 ? 0 : 1}]
-    for {set k 0} {$k <= $last} {incr k} {
-        tap $dev $k [expr {$k == $drain ? $track(fold_$side) : $track(vss)}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        tap $dev $k [expr {$k == $nf - 1 ? $track(fold_$side) : $track(vss)}]
     }
-    set net [expr {$kind eq "mt" ? "g$side" : "ga_$side"}]
-    set pad_side [expr {$side eq "p" ? -1 : 1}]
-    if {$nf == 2} { strap $dev $pad_side }
-    set k [expr {$nf == 1 ? 0 : ($pad_side > 0 ? 1 : 0)}]
-    set x [lindex [dict get $dev gates] $k]
-    set ypad [pad_y $dev $pad_side]
-    set reach [expr {$pad_side > 0 ? 0.16 : -0.16}]
-    rect m1 [expr {$x - 0.13}] $ypad [expr {$x + 0.13}] [expr {$track($net) + $reach}]
-    via1 $x $track($net)
+    set toward [expr {$side eq "p" ? -1 : 1}]
+    if {$nf == 2} { strap $dev $toward }
+    gate $dev [expr {$nf == 2 && $toward > 0}] $track([expr {$kind eq "mt" ? "g$side" : "ga_$side"}])
 }
 
 set gm_x1 [expr {$gm_left - 0.9}]
@@ -261,15 +259,14 @@ hline m2 $track(vss) $gm_x1 $gm_x2 0.4
 foreach x [list $gm_x1 $gm_x2] { via1 $x $track(vss) }
 ring p $gm_x1 [expr {$ym - $gm_ring}] $gm_x2 [expr {$ym + $gm_ring}]
 
-# quad: one diffusion for each fold node, the two switches of that node
-# alternating finger by finger around shared fold contacts; the n group
-# mirrors the p group with the IF nets exchanged.
+# quad
+# One diffusion for each fold node: its two switches alternate finger by
+# finger around shared fold contacts, IF contacts alternate between ifp and
+# ifn, and the n group mirrors the p group with the IF nets exchanged.
 set sw_fw [expr {$sw_w / double($sw_nf)}]
 set sw_fingers [expr {2 * $sw_nf}]
 set yq [expr {$ym + $gm_ring + 7.1}]
-set quad_gap 2.0
-set group_width [expr {$sw_fingers * 0.48 + 0.29}]
-set xq [expr {$quad_gap / 2.0 + $group_width / 2.0}]
+set xq [expr {1.0 + [span $sw_l $sw_fingers] / 2.0}]
 set track(ifp) [expr {$yq - $sw_fw / 2.0 + 0.9}]
 set track(fold_q) $yq
 set track(ifn) [expr {$yq + $sw_fw / 2.0 - 0.9}]
@@ -280,20 +277,15 @@ set track(gate_p_high) [expr {$yq + $sw_fw / 2.0 + 1.6}]
 
 foreach side {p n} sign {-1 1} {
     set dev [mos sw_$side pfet $sw_fw $sw_l $sw_fingers [expr {$sign * $xq}] $yq [expr {$sign > 0}]]
-    set first [expr {$side eq "p" ? "ifp" : "ifn"}]
-    set second [expr {$side eq "p" ? "ifn" : "ifp"}]
+    set outputs [expr {$side eq "p" ? {ifp ifn} : {ifn ifp}}]
     for {set k 0} {$k <= $sw_fingers} {incr k} {
-        if {$k % 2} {
-            tap $dev $k $track(fold_q)
-        } else {
-            tap $dev $k $track([expr {($k / 2) % 2 ? $second : $first}])
-        }
+        tap $dev $k $track([expr {$k % 2 ? "fold_q" : [lindex $outputs [expr {($k / 2) % 2}]]}])
     }
     for {set k 0} {$k < $sw_fingers} {incr k} {
-        set if_contact [expr {$k % 2 ? $k + 1 : $k}]
-        set to_ifp [expr {(($if_contact / 2) % 2 == 0) == ($side eq "p")}]
-        set net [expr {($to_ifp == ($side eq "p")) ? "gate_p" : "gate_n"}]
-        gate $dev $k $track(${net}_[expr {[pad_side $dev $k] > 0 ? "high" : "low"}])
+        set output [lindex $outputs [expr {(($k + $k % 2) / 2) % 2}]]
+        set net [expr {($output eq "ifp") == ($side eq "p") ? "gate_p" : "gate_n"}]
+        set level [expr {[pad_side $dev $k 0] > 0 ? "high" : "low"}]
+        gate $dev $k $track(${net}_$level)
     }
     hline m2 $track(fold_q) [expr {[dict get $dev left] + 0.1}] [expr {[dict get $dev right] - 0.1}] 0.5
     set quad($side) $dev
@@ -310,7 +302,7 @@ foreach net {gate_p gate_n} x [list [expr {$quad_left - 0.9}] [expr {$quad_right
     via2 $x $track(${net}_high)
 }
 
-# cascodes above their quad group, sources interdigitated on top
+# cascodes over their quad group
 set cas_fw [expr {$cas_w / double($cas_nf)}]
 set yc [expr {$track(gate_p_high) + $cas_fw / 2.0 + 1.3}]
 set track(fold_c) [expr {$yc - $cas_fw / 2.0 + 1.0}]
@@ -319,13 +311,24 @@ set track(vbc) [expr {$yc + $cas_fw / 2.0 + 1.0}]
 foreach side {p n} sign {-1 1} {
     set dev [mos cas_$side pfet $cas_fw $cas_l $cas_nf [expr {$sign * $xq}] $yc [expr {$sign > 0}]]
     for {set k 0} {$k <= $cas_nf} {incr k} { tap $dev $k $track([expr {$k % 2 ? "fold_c" : "src_c"}]) }
-    set xs [list [expr {[lindex [dict get $dev contacts] 0] + $sign * 0.42}] [expr {[lindex [dict get $dev contacts] end] - $sign * 0.42}]]
-    foreach y [list [dict get $dev top] [dict get $dev bottom]] { hline m1 $y {*}$xs 0.23 }
-    foreach x $xs { vline m1 $x [dict get $dev bottom] [dict get $dev top] 0.26 }
-    rect m1 [expr {$sign * $xq - 0.13}] [dict get $dev top] [expr {$sign * $xq + 0.13}] [expr {$track(vbc) + 0.16}]
+    set contacts [dict get $dev contacts]
+    set ends [list [expr {[lindex $contacts 0] + $sign * 0.42}] [expr {[lindex $contacts end] - $sign * 0.42}]]
+    foreach y [list [dict get $dev top] [dict get $dev bottom]] { hline m1 $y {*}$ends 0.23 }
+    foreach x $ends { vline m1 $x [dict get $dev bottom] [dict get $dev top] 0.26 }
+    vline m1 [expr {$sign * $xq}] [dict get $dev top] [expr {$track(vbc) + 0.16}] 0.26
     via1 [expr {$sign * $xq}] $track(vbc)
     foreach net {fold_c src_c} { hline m2 $track($net) [expr {[dict get $dev left] + 0.1}] [expr {[dict get $dev right] - 0.1}] 0.6 }
-    set cas($side) $dev
+}
+
+# fold sources
+# One diffusion: drains of src_p and src_n in an ABBA order that the right
+# half mirrors, sources on vdd, a dummy finger at each end.
+proc source_side {j count} {
+    set mirrored [expr {$j >= $count / 2}]
+    if {$mirrored} { set j [expr {$count - 1 - $j}] }
+    set p [expr {$j % 4 == 0 || $j % 4 == 3}]
+    if {$mirrored && $count % 4} { set p [expr {!$p}] }
+    expr {$p ? "p" : "n"}
 }
 
 set src_fw [expr {$src_w / double($src_nf)}]
@@ -336,30 +339,29 @@ set track(src_p) [expr {$ys - 0.5}]
 set track(src_n) [expr {$ys - $src_fw / 2.0 + 1.0}]
 set track(vbp) [expr {$ys + $src_fw / 2.0 + 1.0}]
 set src [mos src pfet $src_fw $src_l $src_fingers 0 $ys]
-set contacts [dict get $src contacts]
 for {set k 0} {$k <= $src_fingers} {incr k} {
     if {$k % 2 || $k == 0 || $k == $src_fingers} {
         tap $src $k $track(vdd)
     } else {
-        set j [expr {($k - 2) / 2}]
-        tap $src $k $track([expr {$j % 4 == 0 || $j % 4 == 3 ? "src_p" : "src_n"}])
+        tap $src $k $track(src_[source_side [expr {$k / 2 - 1}] $src_nf])
     }
 }
+set contacts [dict get $src contacts]
 set gates [dict get $src gates]
-hline m1 [dict get $src top] [expr {[lindex $gates 1] - 0.23}] [expr {[lindex $gates end-1] + 0.23}] 0.23
+set pad_top [dict get $src top]
+hline m1 $pad_top [expr {[lindex $gates 1] - 0.23}] [expr {[lindex $gates end-1] + 0.23}] 0.23
 foreach k [list 0 $src_fingers] g [list [lindex $gates 0] [lindex $gates end]] {
-    set xc [lindex $contacts $k]
-    vline m1 $xc $ys [expr {[dict get $src top] + 0.115}] 0.23
-    hline m1 [dict get $src top] $xc $g 0.23
+    vline m1 [lindex $contacts $k] $ys [expr {$pad_top + 0.115}] 0.23
+    hline m1 $pad_top [lindex $contacts $k] $g 0.23
 }
 set x [lindex $gates [expr {$src_fingers / 2}]]
-rect m1 [expr {$x - 0.13}] [dict get $src top] [expr {$x + 0.13}] [expr {$track(vbp) + 0.16}]
+vline m1 $x $pad_top [expr {$track(vbp) + 0.16}] 0.26
 via1 $x $track(vbp)
 foreach net {vdd src_p src_n} width {1.0 0.6 0.6} {
     hline m2 $track($net) [expr {[dict get $src left] + 0.1}] [expr {[dict get $src right] - 0.1}] $width
 }
 
-# fold and source verticals, one for each side
+# fold and source verticals
 foreach side {p n} sign {-1 1} {
     set x [expr {$sign * $xq}]
     vline m3 $x [expr {$track(fold_$side) - 0.3}] [expr {$track(fold_c) + 0.3}] 0.8
@@ -378,12 +380,10 @@ hline m2 $track(vdd) -$pmos_half $pmos_half 1.0
 foreach x [list -$pmos_half $pmos_half] { via1 $x $track(vdd) }
 foreach net {vbc vbp} { hline m2 $track($net) [expr {-$pmos_half - 2.0}] [expr {$pmos_half + 2.0}] 0.4 }
 
-# tap spine up the middle, so no p-diffusion lies more than 15 um from a tap
+# n-tap spine up the middle: latch-up rules want every p-diffusion within 15 um of a tap
 tapline n 0 $well_bottom 0 [expr {$ys - $src_fw / 2.0 - 0.9}] 0.68
 
-# passives of each side, mirrored: LO coupling and its gate return beside
-# the quad, gm resistors under them, AT coupling and shunt further out, the DC
-# block arrays across the top
+# passives, mirrored about the centre
 set track(vbm) [expr {$ym - $gm_ring - 2.0}]
 set track(vba) [expr {$ym - $gm_ring - 3.1}]
 set floor [expr {$track(vba) - 0.5}]
@@ -391,8 +391,9 @@ set column [expr {max($pmos_half, $gm_x2) + 0.6}]
 set top [expr {$well_top + 0.6}]
 set outer 0
 
+set y_lo [expr {$track(gate_n_low) + $lo_side / 2.0 - 1.0}]
 foreach side {p n} sign {-1 1} {
-    set y_lo [expr {$yq + 3.0}]
+    # LO coupling and gate return
     set lo [mim xcc_q$side $lo_side 1 [expr {$sign * ($column + 1.5 + $lo_side / 2.0 + 0.93)}] $y_lo [expr {-$sign}]]
     set gate_y $track(gate_${side}_low)
     set x_stack [dict get $lo outside]
@@ -418,10 +419,11 @@ foreach side {p n} sign {-1 1} {
         vline m1 $x [dict get $r bottom] $track($rail) 0.3
         via1 $x $track($rail)
         set rail_end($rail$side) $x
+        set floor [expr {min($floor, [dict get $r bottom] - 1.6)}]
         set x [expr {$x + $sign * ($w / 2.0)}]
     }
 
-    # AT coupling, shunt above it, top plates joined on m4
+    # AT coupling and shunt, top plates joined on m4
     set x_cc [expr {$x_rb + $sign * ($rbl_w / 2.0 + 1.5 + $couple_side / 2.0 + 0.93)}]
     set cc [mim xcc_$side $couple_side 1 $x_cc [expr {$floor + $couple_side / 2.0 + 0.2}] [expr {-$sign}]]
     set y_sh [expr {[dict get $cc top] + 1.5 + $shunt_side / 2.0 + 0.2}]
@@ -443,7 +445,7 @@ foreach rail {vbm vba} {
     pin $rail m2 0 $track($rail)
 }
 
-# DC block arrays laid along the top, bottom plates joined to the shunt tops
+# DC block arrays along the top, bottom plates to the shunt tops
 set dc_y [expr {$top + 1.5 + $dc_side / 2.0 + 0.93}]
 set dc_half [expr {$dc_count * ($dc_side + 1.6) / 2.0}]
 foreach side {p n} sign {-1 1} {
@@ -456,7 +458,7 @@ foreach side {p n} sign {-1 1} {
     set dc_top [dict get $dc top]
 }
 
-# outer substrate ring, tied to the row ring and the shunt plates
+# outer substrate ring, row ring and shunt plates tied to it
 set ring_x [expr {$outer + 1.5}]
 set ring_bottom [expr {$floor - 1.5}]
 set ring_top [expr {$dc_top + 1.5}]
