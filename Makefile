@@ -12,7 +12,7 @@ corners = $(if $(filter tt ss ff,$(1)),$(shell sed -n 's/^name = "\($(1)[a-z_]*\
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := signoff/hodmix_core.toml
 
-.PHONY: size sim iip3 split test layout extract lvs layout-png
+.PHONY: size sim iip3 split stress test layout extract lvs layout-png
 
 size:
 	python3 -m hodmix.size --freq $(F) --out build/size
@@ -42,6 +42,11 @@ split:
 	for bench in split_gm split_quad split_share; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --out build/$$bench || exit 1; \
 	done
+
+# largest V_GS, V_GD and V_GB of every MOS over the LO start and in steady state
+stress:
+	signoff sim $(CONFIG) stress --corner $(firstword $(call corners,$(CORNER))) \
+	  --at temp=$(TEMP) --at vdd=$(VDD) --samples 0 --out build/stress
 
 # drawn core: GDS in build/gds, extraction (capacitance only) in build/extracted
 layout:

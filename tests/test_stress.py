@@ -1,0 +1,108 @@
+"""Tests of the MOS terminal-voltage measurement on a small netlist and raw file."""
+
+import os
+
+import numpy as np
+import pytest
+
+from hodmix.stress import StressError, flatten, main, read_netlist, read_raw, stress
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+os.makedirs(CASES, exist_ok=True)
+
+NETLIST = """* two-device cell under a top instance
+.subckt pair vdd vss in out
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp out in vdd
++ vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+.ends pair
+"""
+
+
+def write(name, text):
+    path = os.path.join(CASES, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def write_raw(name, time, waves, points=None):
+    names = ["time"] + [f"v({node})" for node in waves]
+    lines = ["Title: case", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points or len(time)}", "Variables:"]
+    lines += [f"\t{index}\t{label}\tvoltage" for index, label in enumerate(names)]
+    lines.append("Values:")
+    for index, moment in enumerate(time):
+        lines.append(f" {index}\t{moment:.12e}")
+        lines += [f"\t{waves[node][index]:.12e}" for node in waves]
+    return write(name, "\n".join(lines) + "\n")
+
+
+def case(name, gate_peak, top_swap=False):
+    """Gate swings to gate_peak at 1 ns, output sits at 1.0 V, vdd at 1.8 V."""
+    time = np.linspace(0, 4e-9, 401)
+    gate = np.where(np.abs(time - 1e-9) < 0.05e-9, gate_peak, 0.5)
+    waves = {"vdd": 1.8 + 0 * time, "xdut.in": gate, "xdut.out": 1.0 + 0 * time}
+    top = "xdut vdd 0 xdut.in xdut.out pair\n" if not top_swap else "xdut vdd 0 xdut.out xdut.in pair\n"
+    deck = write(f"{name}.sp", "* top\n" + top)
+    cells = write(f"{name}_cells.spice", NETLIST)
+    raw = write_raw(f"{name}.raw", time, waves)
+    return deck, cells, raw
+
+
+def test_known_peak():
+    deck, cells, raw = case("stress_peak", 2.3)
+    devices = flatten(*read_netlist([deck, cells]))
+    assert {path for path, _, _ in devices} == {"xdut.xn", "xdut.xp"}
+    time, voltages = read_raw(raw)
+    rows = {row["device"]: row for row in stress(devices, time, voltages, {"start": (0, 2e-9), "steady": (2e-9, 4e-9)})}
+    # nfet: gate 2.3 against source 0, drain 1.0 and bulk 0
+    assert rows["xdut.xn"]["gs_start"] == pytest.approx(2.3, abs=1e-9)
+    assert rows["xdut.xn"]["gd_start"] == pytest.approx(1.3, abs=1e-9)
+    assert rows["xdut.xn"]["gs_steady"] == pytest.approx(0.5, abs=1e-9)
+    # pfet: source and bulk at vdd, so the gate at 0.5 V is 1.3 V below them
+    assert rows["xdut.xp"]["gs_steady"] == pytest.approx(1.3, abs=1e-9)
+    assert rows["xdut.xp"]["gb_start"] == pytest.approx(1.3, abs=1e-9)
+
+
+def test_worst_in_both_orders(capsys):
+    for name, peak in (("stress_low", 1.2), ("stress_high", 2.6)):
+        deck, cells, raw = case(name, peak)
+        assert main(["--dir", CASES, "--raw", os.path.basename(raw), "--netlist", os.path.basename(deck),
+                     os.path.basename(cells), "--start", "0", "2e-9", "--steady", "2e-9", "4e-9",
+                     "--table", f"{name}.md"]) == 0
+    text = capsys.readouterr().out
+    low, high = text.split("devices_over")[0], text.split("devices_over")[1]
+    assert "gs_start_max_v = 1.3000" in low
+    assert "gs_start_max_v = 2.6000" in high
+    assert "devices_over = 1" in text
+
+
+def test_swapped_terminals_move_the_figure():
+    deck, cells, raw = case("stress_swap", 2.3, top_swap=True)
+    devices = flatten(*read_netlist([deck, cells]))
+    time, voltages = read_raw(raw)
+    rows = {row["device"]: row for row in stress(devices, time, voltages, {"start": (0, 2e-9)})}
+    # the gate now sits on the 1.0 V net and the drain carries the pulse
+    assert rows["xdut.xn"]["gs_start"] == pytest.approx(1.0, abs=1e-9)
+    assert rows["xdut.xn"]["gd_start"] == pytest.approx(1.3, abs=1e-9)
+
+
+def test_truncated_raw_fails():
+    time = np.linspace(0, 1e-9, 11)
+    raw = write_raw("stress_short.raw", time, {"vdd": 1.8 + 0 * time}, points=20)
+    with pytest.raises(StressError, match="truncated"):
+        read_raw(raw)
+
+
+def test_missing_inputs_fail(capsys):
+    with pytest.raises(StressError, match="no record"):
+        read_raw(os.path.join(CASES, "stress_absent.raw"))
+    deck, cells, raw = case("stress_node", 1.0)
+    devices = flatten(*read_netlist([deck, cells]))
+    time, voltages = read_raw(raw)
+    del voltages["xdut.out"]
+    with pytest.raises(StressError, match="not in the record"):
+        stress(devices, time, voltages, {"start": (0, 2e-9)})
+    assert main(["--dir", CASES, "--raw", "stress_absent.raw", "--netlist", os.path.basename(deck),
+                 os.path.basename(cells)]) == 2
