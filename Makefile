@@ -37,9 +37,11 @@ test: layout
 	  signoff run $$config || exit 1; \
 	done
 
-# IIP3 split between the MGTR stage and the quad, and the RF current share, at typical
+# IIP3 split between the MGTR stage and the quad, the RF current share, the
+# stage against its drain termination and the switches against frequency,
+# fold capacitance and current, at typical
 split:
-	for bench in split_gm split_quad split_share; do \
+	for bench in split_gm split_quad split_share split_drain split_switch; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --out build/$$bench || exit 1; \
 	done
 

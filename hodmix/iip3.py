@@ -178,6 +178,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hodmix.iip3")
     parser.add_argument("records", nargs="+", help="the record, or with --gain the aux-on then aux-off records")
     parser.add_argument("--gain", action="store_true", help="print the IIP3 step between two records")
+    parser.add_argument("--each", action="store_true", help="print the IIP3 of every record, named by its file")
     parser.add_argument("--agree", action="store_true",
                         help="print how far the IM3 products of two records of one circuit lie apart")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="folder of the records")
@@ -198,6 +199,17 @@ def main(argv=None):
             _print(second, "tight_")
             shift = max(abs(first[f"im3_{side}_dbv"] - second[f"im3_{side}_dbv"]) for side in ("low", "high"))
             print(f"im3_shift_db = {shift:.3f}")
+        elif args.each:
+            failed = 0
+            for path in paths:
+                stem = os.path.splitext(os.path.basename(path))[0]
+                try:
+                    _print(measure(read_record(path), plan), f"{stem}_")
+                except MeasurementError as error:
+                    print(f"iip3: {stem}: no figure: {error}", file=sys.stderr)
+                    failed += 1
+            if failed:
+                return 2
         elif args.gain:
             if len(paths) != 2:
                 raise MeasurementError("--gain needs the aux-on and aux-off records")

@@ -154,3 +154,14 @@ def test_value_not_finite():
         handle.writelines(lines)
     with pytest.raises(MeasurementError, match="not finite"):
         read_record(path)
+
+
+def test_each_record_named(capsys):
+    write_case("each_a", two_tone(-60, -60))
+    write_case("each_b", two_tone(-50, -50))
+    assert main(["--dir", CASES, "--each", "each_a.txt", "each_b.txt"]) == 0
+    text = capsys.readouterr().out
+    assert "each_a_iip3_dbm = -0.0" in text or "each_a_iip3_dbm = 0.0" in text
+    assert "each_b_iip3_dbm = -5.0" in text
+    # a missing record fails the whole call, after the others print
+    assert main(["--dir", CASES, "--each", "each_a.txt", "no_such_record.txt"]) == 2
