@@ -34,3 +34,55 @@ at more switch current within the 12 mW power limit (the LO buffer's 3.7 mW
 and the bias block's 1.1 mW are the places to find it), and the stage's own
 step must reach 6 dB, which needs the sizing to be checked against a two-tone
 of the stage rather than the fitted G_m'' alone.
+
+## What holds the quad side near +10 dBm
+
+The switches themselves. `split_switch` drives hodmix_quad from ideal fold
+currents (1 mA DC and two RF tones), with an ideal LO into the quad's own
+coupling and an ideal IF load, so the four PMOS switches are the only
+nonlinear parts. At tt (make split, schematic) it gives:
+
+| Case | IIP3 (dBm, relative) |
+|---|---|
+| 2.44 GHz LO, 1 mA a side | +10.8 |
+| 1 GHz LO | +14.5 |
+| 200 fF more on each fold node | +9.1 |
+| 1.5 mA a side | +13.2 |
+
+The tone level of this bench is a stand-in, so only the differences count.
+The IM3 falls as the frequency falls and grows with the fold capacitance, so
+it is the switching pair's capacitive mechanism: during each crossover the
+fold node's capacitance takes a share of the RF current that depends on the
+signal-dependent source voltage of the switches, and that share is steered
+to the IF with the wrong sign. More switch current shortens the crossover
+and helps, as the review's I_sw sweep found. Scratch runs with every other
+part of the quad side made ideal in turn (gate drive, fold source, bleed sink,
+R_L) moved the quad side by less than 1 dB each, the bleed sink most
+(+9.4 dBm with all of them ideal against +8.6 dBm with all real), and the LO
+edge rate (20, 50 and 100 ps at the gates) moved it by 0.2 dB.
+
+## Why the stage's optimum moves inside the mixer
+
+The fold node is not a voltage source. `split_drain` runs the two-tone of
+hodmix_gm alone with vba forced, its drains held at 0.8 V, held through
+150 ohm (about 1/g_m of the on switch at 1 mA), or held with a copy of the
+crossover ripple (0.22 V pulses at twice the LO). At tt (make split,
+schematic):
+
+| vba (V) | Drains held (dBm) | Through 150 ohm (dBm) | Rippled (dBm) |
+|---|---|---|---|
+| 0.565 | +13.1 | +9.1 | +13.8 |
+| 0.585 | +19.0 | +11.0 | +16.9 |
+| 0.605 | +11.0 | +14.8 | +10.6 |
+| 0.625 | +8.3 | +17.2 | +8.0 |
+
+The ripple leaves the optimum where it is. The 150 ohm termination moves it
+by 40 mV or more, because the RF voltage on the drains (about as large as
+the gate swing) brings in the drain-voltage terms of the MT and AT currents,
+which the G_m'' fit of `make size` leaves out. The whole mixer agrees: with
+vba forced (scratch runs at tt) it read +5.0, +5.4, +5.8, +6.2, +6.4 and
++6.1 dBm at 0.545 to 0.645 V in 20 mV steps, best near 0.625 V and much
+flatter than the stage alone, because the quad side adds its own IM3 almost
+in phase.
+
+## Attempts 4 to 6
