@@ -47,9 +47,14 @@ cgate_np gate_np 0 0.1p
 cgate_nn gate_nn 0 0.1p
 
 .save v(vdd) v(vbm) v(vba) v(vbp) v(vbc) v(vbn) v(vbl) v(fold_p) v(xfold.src_p)
-.save i(vbias_supply) i(vfold_p)
+.save i(vbias_supply) i(vfold_p) i(vfold_n)
 .save @m.xgm.xmt_p.msky130_fd_pr__nfet_01v8[id] @m.xgm.xat_p.msky130_fd_pr__nfet_01v8[id]
+.save @m.xgm.xmt_n.msky130_fd_pr__nfet_01v8[id] @m.xgm.xat_n.msky130_fd_pr__nfet_01v8[id]
 .save @m.xload.xbl_p.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xref.msky130_fd_pr__nfet_01v8[id] @m.xbias.xsink_fold.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xsink_casc.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmain_diode.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xbleed_diode.msky130_fd_pr__nfet_01v8[id] @m.xbias.xaux_diode.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xlo_diode.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -70,7 +75,18 @@ let i_at = @m.xgm.xat_p.msky130_fd_pr__nfet_01v8[id]
 let i_fold = i(vfold_p)
 let i_bleed = @m.xload.xbl_p.msky130_fd_pr__nfet_01v8[id]
 let i_switch = i_fold - i_mt - i_at
-print i_mt i_at i_fold i_bleed i_switch
+let i_switch_n = i(vfold_n) - @m.xgm.xmt_n.msky130_fd_pr__nfet_01v8[id] - @m.xgm.xat_n.msky130_fd_pr__nfet_01v8[id]
+print i_mt i_at i_fold i_bleed i_switch i_switch_n
+
+* branch currents of the block; the vbl branch is what the others leave of the supply
+let branch_ref = @m.xbias.xref.msky130_fd_pr__nfet_01v8[id]
+let branch_fold = @m.xbias.xsink_fold.msky130_fd_pr__nfet_01v8[id]
+let branch_casc = @m.xbias.xsink_casc.msky130_fd_pr__nfet_01v8[id]
+let branch_main = @m.xbias.xmain_diode.msky130_fd_pr__nfet_01v8[id]
+let branch_bleed = @m.xbias.xbleed_diode.msky130_fd_pr__nfet_01v8[id]
+let branch_aux = @m.xbias.xaux_diode.msky130_fd_pr__nfet_01v8[id]
+let branch_lo = -i(vbias_supply) - branch_ref - branch_fold - branch_casc - branch_main - branch_bleed - branch_aux
+print branch_ref branch_fold branch_casc branch_main branch_bleed branch_aux branch_lo
 
 * fold headroom at a fold node of 0.8 V
 * fold_limit is the highest fold level that keeps 0.15 V of cascode margin

@@ -28,9 +28,9 @@ Findings on the plan
        fold source, bleed sinks on the IF outputs. The bleed sinks run at
        0.3 mA, not the plan's 0.5 mA, because at 0.25 V they set the IM3
        themselves (see the table below).
-     - Rows iip3 (met, +3.7 dBm at ss_cold to +9.0 dBm at ss_hot) and
-       iip3_mismatch (met, worst seed +3.1 dBm). Row mgtr_iip3_gain is missed
-       at 2.1 dB and pending. Split run at tt (``make split``): MGTR stage
+     - Rows iip3 (met, +4.3 dBm at ff_cold to +10.1 dBm at ss_hot) and
+       iip3_mismatch (met, worst seed +4.1 dBm). Row mgtr_iip3_gain is missed
+       at 2.3 dB and pending. Split run at tt (``make split``): MGTR stage
        alone +10.7 dBm with the AT and +6.7 dBm without, quad with a linear
        transconductor +8.6 dBm, so the quad is now 2 dB above the MT-alone
        stage and not the plan's 10 dB.
@@ -48,7 +48,7 @@ Findings on the plan
        T/300.15 K) with the code string on top. The law was chosen from the
        ``make size`` table (doc/size_table.md, doc/notes/at-bias-law.md).
      - ``make size``: worst residual -6.7 dB at ff_hot under the chosen law,
-       against +1.3 dB for a fixed shift. Row iip3 at ff_cold +4.8 dBm and
+       against +1.3 dB for a fixed shift. Row iip3 at ff_cold +4.3 dBm and
        ff_hot +6.7 dBm, met.
    * - 4
      - IM3 at -30 dBm lies below the per-node solver tolerance, so a floor
@@ -67,18 +67,20 @@ Findings on the plan
      - Switches of 70 um at 1 mA (g_m 6.7 mS). C_c of 1 pF, 13 times the
        75 fF gate of an on switch.
      - RF current share reaching the quad (split_share): 85 % at tt and 82 %
-       at ss_cold, above the 75 % budget. Rows conversion_gain (met, 4.4 dB
-       at ff_cold to 7.7 dB at ss_cold) and power (met, 11.5 mW). The LO
+       at ss_cold, above the 75 % budget. Rows conversion_gain (met, 4.8 dB
+       at ff_cold to 7.8 dB at ss_cold) and power (met, 11.2 mW). The LO
        buffer draws 3.7 mW against its 3.5 mW budget.
    * - 6
      - A short fold source with 1:40 mirrors gives sigma(I_sw) near 134 uA,
        so some seeds leave the switch-current window.
      - medium
-     - Fold source at L = 0.5 um under an L = 0.15 um cascode, replica ratio
-       1:8, every other mirror 1:10 or less.
-     - Row iip3_mismatch, met. I_sw over the eight seeds: 0.86 to 1.03 mA,
-       sigma near 50 uA, a little over the 40 uA budget but inside 0.8 to
-       1.2 mA.
+     - Fold source at L = 0.5 um under an L = 0.15 um cascode. The MT
+       replica is four MT fingers (1:2.5) and the fold replica 1:16, because
+       a one-finger MT replica alone gave about 60 uA
+       (doc/notes/mt-replica-matching.md).
+     - Row iip3_mismatch, met. I_sw over the eight seeds at tt: 0.95 to
+       1.02 mA, sigma 23 and 24 uA (``signoff sim ... iip3 --samples 8``).
+       The bias testbench over 100 seeds estimates 32 to 36 uA.
    * - 7
      - A model fitted to hodmix_gm alone misses the quad's distortion by 6 to
        10 dB.
@@ -129,7 +131,7 @@ Findings on the plan
      - Bench ``tolerance`` repeats the iip3 run at half the maximum step and
        a tenth of reltol. Row iip3_solver_agreement holds the IM3 products of
        the two runs within 0.5 dB at tt and ss_cold.
-     - Row iip3_solver_agreement, met: 0.02 to 0.13 dB.
+     - Row iip3_solver_agreement, met: 0.07 to 0.08 dB.
 
 Found in simulation
 -------------------
@@ -154,6 +156,14 @@ Found in simulation
      - Lower impedance on each node, and 200 ns of settling
        (doc/notes/bias-settling.md).
      - Every iip3 run, floor margins of 33 dB and more.
+   * - A one-finger MT replica moved I_MT on both sides at once, so I_sw
+       spread with a sigma of 55 uA over the eight seeds.
+     - medium
+     - Four-finger replica, fold replica 1:16
+       (doc/notes/mt-replica-matching.md). The block draws 1.35 mW at tt
+       (doc/notes/bias-power.md).
+     - Row iip3_mismatch, met: worst seed +4.1 dBm, sigma(I_sw) 23 and
+       24 uA.
    * - The fold cascode leaves saturation at ss_hot, where vbc bottoms out
        near 0.12 V and the fold node runs at 0.93 V.
      - medium

@@ -17,6 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hodmix.iip3 import MeasurementError, Plan, Record, measure
+
 LENGTH = 0.15
 FINGER = 2.0
 MT_FINGERS = 10
@@ -38,6 +40,18 @@ FINE_SHIFT = 2e-3
 FINE_SPAN = 12e-3
 SHIFT_ERROR = 6e-3
 TOLERANCE_DB = 1.0
+
+# two-tone check at tt
+TONE_OFFSETS = (20e6, 30e6)
+PIN_DBM = -30.0
+SOURCE_TONE = 14.142e-3
+MATCH_INDUCTOR = 3.3e-9
+MATCH_Q = 10
+TWO_TONE_SHIFTS = np.arange(-40e-3, 40.5e-3, 10e-3)
+TWO_TONE_STEP = 2e-12
+TWO_TONE_STARTS = (2e-9, 102e-9)
+TWO_TONE_WINDOW = 100e-9
+GM_CELL = Path(__file__).resolve().parent.parent / "cells" / "hodmix_gm.spice"
 
 CORNERS = [
     dict(name="tt", process="tt", vdd=1.8, temp=27, passives="nom"),
@@ -399,6 +413,140 @@ def final_sweep(corner, models, folder, freq, gate_switch, data, fingers, shift)
     return result
 
 
+# Two-tone check
+
+def gate_drive(corner, models, folder, freq, gate_switch, bias, shift):
+    """MT gate tone per volt of source EMF and the AT gate's tone relative to it, at each tone frequency.
+
+    One .ac run of hodmix_gm behind the bench's match (50 ohm, Lm with Q 10), its drains on the fold nodes and its
+    gates biased at the pick, so the transient below can drive ideal gates with what the match delivers.
+    """
+    tones = [freq + offset for offset in TONE_OFFSETS]
+    series = 2 * math.pi * freq * MATCH_INDUCTOR / MATCH_Q
+    fold = FOLD_CURRENT * ptat(corner)
+    lines = [f".include {GM_CELL}", f"vbm vbm 0 {bias:.6f}", f"vba vba 0 {bias - shift:.6f}"]
+    for side, phase in (("p", 0), ("n", 180)):
+        lines += [f"vs_{side} s_{side} 0 dc 0 ac 1 {phase}",
+                  f"rs_{side} s_{side} a_{side} 50",
+                  f"lm_{side} a_{side} b_{side} {MATCH_INDUCTOR:.4e}",
+                  f"rm_{side} b_{side} rf{side} {series:.4f}",
+                  f"ifold_{side} vdd fold_{side} {fold:.6e}",
+                  f"xsw_{side} if gsw fold_{side} vdd sky130_fd_pr__pfet_01v8 {SWITCH}",
+                  f"cfold_{side} fold_{side} 0 {FOLD_CAP:.3e}"]
+    lines += ["xgm rfp rfn fold_p fold_n vbm vba 0 hodmix_gm",
+              ".save v(xgm.gp) v(xgm.ga_p)",
+              ".control", "set num_threads=1", "set filetype=binary",
+              f"ac lin 11 {tones[0]:.6g} {tones[1]:.6g}", "write drive.raw", ".endc", ".end"]
+    run_deck(folder / "drive.sp", preamble(f"gate drive at {corner['name']}", models, corner, gate_switch)
+             + "\n".join(lines) + "\n", folder)
+    raw = read_raw(folder / "drive.raw")
+    ends = [0, -1]
+    if not np.allclose(raw["frequency"][ends].real, tones):
+        raise SizingError("gate drive: the .ac run missed the tone frequencies")
+    mt, at = raw["v(xgm.gp)"][ends], raw["v(xgm.ga_p)"][ends]
+    if not (np.all(np.isfinite(mt)) and np.all(np.abs(mt) > 0.1)):
+        raise SizingError("gate drive: the MT gate gets no signal through the match")
+    return dict(tones=tones, mt=np.abs(mt), at=at / mt)
+
+
+def two_tone(tag, corner, models, folder, gate_switch, bias, fingers, shifts, drive):
+    """IIP3 of MT + AT on one fold node for each shift, from one transient with ideal gate tones.
+
+    The fold node is the one the G_m'' sweeps use. Each shift has its own fold node, and all share the MT and AT
+    gate tones. The step is fixed, so the samples fall on one grid and no interpolation enters the bins.
+    """
+    fold = FOLD_CURRENT * ptat(corner)
+    amplitude = SOURCE_TONE * drive["mt"]
+    at_amplitude = amplitude * np.abs(drive["at"])
+    at_phase = np.degrees(np.angle(drive["at"]))
+    low, high = drive["tones"]
+    stop = TWO_TONE_STARTS[1] + TWO_TONE_WINDOW
+    lines = [f"vmt1 mt1 0 dc {bias:.6f} sin({bias:.6f} {amplitude[0]:.6e} {low:.6g})",
+             f"vmt2 mt mt1 dc 0 sin(0 {amplitude[1]:.6e} {high:.6g})",
+             f"vat1 at1 0 dc {bias:.6f} sin({bias:.6f} {at_amplitude[0]:.6e} {low:.6g} 0 0 {at_phase[0]:.4f})",
+             f"vat2 at at1 dc 0 sin(0 {at_amplitude[1]:.6e} {high:.6g} 0 0 {at_phase[1]:.4f})"]
+    saves = []
+    for k, shift in enumerate(shifts):
+        lines += [f"ifold_t{k} vdd f_t{k} {fold:.6e}",
+                  f"xsw_t{k} if gsw f_t{k} vdd sky130_fd_pr__pfet_01v8 {SWITCH}",
+                  f"cfold_t{k} f_t{k} 0 {FOLD_CAP:.3e}",
+                  f"vsd_t{k} f_t{k} d_t{k} 0",
+                  f"xmt_t{k} d_t{k} mt 0 0 sky130_fd_pr__nfet_01v8 {geometry(MT_FINGERS)}",
+                  f"vsh_t{k} ga_t{k} at dc {-shift:.6f}",
+                  f"xat_t{k} d_t{k} ga_t{k} 0 0 sky130_fd_pr__nfet_01v8 {geometry(fingers)}"]
+        saves.append(f"i(vsd_t{k})")
+    lines += [".save " + " ".join(saves[k:k + 40]) for k in range(0, len(saves), 40)]
+    lines += [".control", "set num_threads=1", "set filetype=binary",
+              f"tran {TWO_TONE_STEP:.3g} {stop:.6g} 0 {TWO_TONE_STEP:.3g}", "linearize", f"write {tag}.raw",
+              ".endc", ".end"]
+    run_deck(folder / f"{tag}.sp", preamble(f"{tag} two-tone at {corner['name']}", models, corner, gate_switch)
+             + "\n".join(lines) + "\n", folder)
+    raw = read_raw(folder / f"{tag}.raw")
+    plan = Plan(pin_dbm=PIN_DBM, if_tones=tuple(drive["tones"]), window=TWO_TONE_WINDOW, starts=TWO_TONE_STARTS,
+                signal="drain", settle_nodes=(), samples=round(TWO_TONE_WINDOW / TWO_TONE_STEP),
+                max_gap=1.5 * TWO_TONE_STEP)
+    rows = []
+    for k, shift in enumerate(shifts):
+        try:
+            result = measure(Record(raw["time"], {"drain": raw[f"i(vsd_t{k})"]}), plan)
+        except MeasurementError as error:
+            raise SizingError(f"{tag} at shift {shift * 1e3:.1f} mV: {error}") from None
+        rows.append(dict(shift=float(shift), iip3=result["iip3_dbm"]))
+    return rows
+
+
+def two_tone_optimum(rows):
+    """Shift of the lowest IM3 in a scan of (shift, IIP3 in dBm) rows.
+
+    The IM3 phasor moves smoothly with the shift even where its size dips, so the IM3 power relative to the tones
+    is close to a parabola in the shift near its lowest point. The vertex through the best row and its two
+    neighbours is taken. A best row at either end of the scan gives no optimum.
+    """
+    if len(rows) < 3:
+        raise SizingError("two-tone scan has fewer than three shifts")
+    rows = sorted(rows, key=lambda row: row["shift"])
+    shift = np.array([row["shift"] for row in rows], dtype=float)
+    iip3 = np.array([row["iip3"] for row in rows], dtype=float)
+    if not np.all(np.isfinite(shift)) or not np.all(np.isfinite(iip3)):
+        raise SizingError("two-tone scan holds a value that is not finite")
+    if np.any(np.diff(shift) <= 0):
+        raise SizingError("two-tone scan repeats a shift")
+    k = int(np.argmax(iip3))
+    if k == 0 or k == len(rows) - 1:
+        raise SizingError(f"two-tone optimum at the edge of the scan ({shift[k] * 1e3:.0f} mV)")
+    power = 10 ** ((PIN_DBM - iip3[k - 1:k + 2]) / 5)
+    curve = np.polyfit(shift[k - 1:k + 2], power, 2)
+    if curve[0] <= 0:
+        return float(shift[k])
+    return float(np.clip(-curve[1] / (2 * curve[0]), shift[k - 1], shift[k + 1]))
+
+
+def two_tone_check(corner, models, folder, freq, gate_switch, data, bias, chosen):
+    """Two-tone scan around the G_m'' pick, then one run at the optimum it gives."""
+    started = cpu_seconds()
+    drive = gate_drive(corner, models, folder, freq, gate_switch, bias, chosen["shift"])
+    shifts = chosen["shift"] + TWO_TONE_SHIFTS
+    scan = two_tone("scan", corner, models, folder, gate_switch, bias, chosen["fingers"], shifts, drive)
+    best = two_tone_optimum(scan)
+    confirm = two_tone("optimum", corner, models, folder, gate_switch, bias, chosen["fingers"], [best], drive)[0]
+    for row in scan + [confirm]:
+        row["i_at"] = at_current(data, bias - row["shift"], chosen["fingers"])
+    return dict(scan=scan, optimum=confirm, pick=scan[len(scan) // 2], drive=drive, fingers=chosen["fingers"],
+                bias=bias, cpu=cpu_seconds() - started)
+
+
+def at_current(data, gate, fingers):
+    """AT drain current at a gate voltage, from the reference AT of the sweep (log-interpolated)."""
+    per_finger = data["at"]["current"] / AT_REFERENCE_FINGERS
+    live = per_finger > 1e-12
+    return float(np.exp(np.interp(gate, data["v"][live], np.log(per_finger[live])))) * fingers
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime + time.process_time()
+
+
 def write_curves(path, tt, final):
     """g_m, g_m' and g_m'' of MT, AT and the sum at tt against the MT's V_GS, at DC and at F."""
     data = tt["data"]
@@ -604,7 +752,7 @@ def law_paragraph(rows):
     return " ".join(text)
 
 
-def markdown(rows, freq, command, gate_switch, cpu):
+def markdown(rows, freq, command, gate_switch, cpu, check):
     tt = rows[0]
     lines = [
         f"# hodmix_gm sizing at {freq / 1e9:g} GHz",
@@ -669,7 +817,39 @@ def markdown(rows, freq, command, gate_switch, cpu):
             f"| {row['ptat_density_residual_db']:.1f} | {row['fixed_density_shift_mv']:.0f} "
             f"| {row['fixed_density_residual_db']:.1f} |")
     lines += ["", "## Bias law", "", law_paragraph(rows)]
+    lines += ["", "## Two-tone check at tt", ""] + two_tone_lines(check)
     return "\n".join(lines) + "\n"
+
+
+def two_tone_lines(check):
+    pick, optimum, drive = check["pick"], check["optimum"], check["drive"]
+    tones = " and ".join(f"{tone / 1e9:g}" for tone in drive["tones"])
+    lines = [
+        f"The G_m'' pick is checked with a two-tone transient of the MT and the {check['fingers']}-finger AT on the "
+        f"same fold node (fold source, on-switch and {FOLD_CAP * 1e15:.0f} fF), with ideal gate tones at {tones} GHz. "
+        f"Each tone is what {PIN_DBM:g} dBm available from the 50 ohm source gives at the MT gate through the bench's "
+        f"match and hodmix_gm's input network ({SOURCE_TONE * drive['mt'][0] * 1e3:.2f} mV, from an .ac run), and "
+        f"the AT gate gets {abs(drive['at'][0]):.3f} of it at {math.degrees(np.angle(drive['at'][0])):+.1f} degrees, "
+        f"as its coupling capacitor passes it. IIP3 is taken from the MT and AT drain current with the "
+        f"{TWO_TONE_WINDOW * 1e9:g} ns window of the iip3 measurement, referred to the available power. The match's "
+        f"own nonlinearity and the LO are left out, so these figures rank shifts and are not the mixer's IIP3.",
+        "",
+        "| Shift (mV) | AT gate (V) | I_AT (uA) | I_AT/I_MT (%) | IIP3 (dBm) |",
+        "|---|---|---|---|---|",
+    ]
+    for row in check["scan"]:
+        lines.append(f"| {row['shift'] * 1e3:.0f} | {check['bias'] - row['shift']:.3f} | {row['i_at'] * 1e6:.1f} "
+                     f"| {100 * row['i_at'] / MT_CURRENT:.1f} | {row['iip3']:.1f} |")
+    width = check["fingers"] * FINGER
+    lines += [
+        "",
+        f"The G_m'' pick of {pick['shift'] * 1e3:.0f} mV gives {pick['iip3']:.1f} dBm. The two-tone optimum, the "
+        f"vertex of the IM3 power through the best shift and its neighbours, is {optimum['shift'] * 1e3:.1f} mV "
+        f"(AT gate at {check['bias'] - optimum['shift']:.3f} V, {optimum['i_at'] * 1e6:.1f} uA or "
+        f"{optimum['i_at'] / width * 1e6:.2f} uA/um), and its own run gives {optimum['iip3']:.1f} dBm. The scan and "
+        f"that run took {check['cpu']:.0f} s of CPU.",
+    ]
+    return lines
 
 
 def figure(path, tt, final):
@@ -742,18 +922,29 @@ def main(argv=None):
         write_curves(out / "gm_curves_tt.csv", tt, final)
         figure(out / "gm2.png", tt, final)
         rows = table_rows(results)
+        check = two_tone_check(tt["corner"], models["tt"], out / "tt", args.freq, gate_switch, tt["data"], tt["bias"],
+                               tt["chosen"])
+        optimum = check["optimum"]
+        print(f"tt two-tone: G_m'' pick {check['pick']['shift'] * 1e3:.0f} mV gives {check['pick']['iip3']:.1f} dBm, "
+              f"optimum {optimum['shift'] * 1e3:.1f} mV gives {optimum['iip3']:.1f} dBm ({check['cpu']:.0f} s)",
+              flush=True)
     except (SizingError, subprocess.TimeoutExpired) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime + time.process_time()
+    cpu = cpu_seconds()
     with open(out / "size_table.csv", "w", newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
         writer.writeheader()
         for row in rows:
             writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value for key, value in row.items()})
-    (out / "size_table.md").write_text(markdown(rows, args.freq, command, gate_switch, cpu))
+    with open(out / "two_tone_tt.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["shift_mv", "vgs_at_v", "i_at_ua", "iip3_dbm"])
+        for row in check["scan"] + [check["optimum"]]:
+            writer.writerow([f"{row['shift'] * 1e3:.2f}", f"{check['bias'] - row['shift']:.4f}",
+                             f"{row['i_at'] * 1e6:.2f}", f"{row['iip3']:.3f}"])
+    (out / "size_table.md").write_text(markdown(rows, args.freq, command, gate_switch, cpu, check))
     print(f"switch gate {gate_switch:.3f} V, CPU {cpu:.0f} s, table in {out / 'size_table.md'}")
     return 0
 

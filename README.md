@@ -57,19 +57,19 @@ figures are schematic figures only.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| Conversion gain, typical | >= 3 dB | 6.8 dB | tt | met |
-| Conversion gain | >= 3 dB | 4.4 to 7.7 dB | worst ff_cold | met |
-| IIP3 | >= -2 dBm | +3.7 to +9.0 dBm | worst ss_cold | met |
-| IIP3, eight mismatch seeds | >= -2 dBm | +3.1 to +6.6 dBm | tt | met |
-| MGTR step (AT biased against AT gates at vss) | >= 6 dB | 2.1 dB | tt | missed, pending |
-| S11, 2.40 to 2.48 GHz | <= -8 dB | -15.0 to -20.4 dB | worst ss_hot | met |
-| Gain spread over supply and temperature | <= 3 dB | 0.8 to 2.0 dB | worst ff_cold | met |
-| Power, LO buffer and bias included | <= 12 mW | 11.5 mW | tt | met |
-| IIP3, stretch | >= +5 dBm | +3.7 dBm | ss_cold | missed (stretch) |
-| DSB noise figure, an estimate from .noise with the switches static | <= 14 dB | 16.6 dB | tt | missed (stretch) |
+| Conversion gain, typical | >= 3 dB | 7.0 dB | tt | met |
+| Conversion gain | >= 3 dB | 4.8 to 7.8 dB | worst ff_cold | met |
+| IIP3 | >= -2 dBm | +4.3 to +10.1 dBm | worst ff_cold | met |
+| IIP3, eight mismatch seeds | >= -2 dBm | +4.1 to +6.6 dBm | tt | met |
+| MGTR step (AT biased against AT gates at vss) | >= 6 dB | 2.3 dB | tt | missed, pending |
+| S11, 2.40 to 2.48 GHz | <= -8 dB | -15.0 to -20.5 dB | worst ss_hot | met |
+| Gain spread over supply and temperature | <= 3 dB | 0.8 to 1.9 dB | worst ff_cold | met |
+| Power, LO buffer and bias included | <= 12 mW | 11.2 mW | tt | met |
+| IIP3, stretch | >= +5 dBm | +4.3 dBm | ff_cold | missed (stretch) |
+| DSB noise figure, an estimate from .noise with the switches static | <= 14 dB | 16.4 dB | tt | missed (stretch) |
 | Model IIP3 against transistors | <= 1.5 dB | no model yet | tt | pending |
 | Fold cascode margin, a project row | >= 0.15 V | -0.18 V | ss_hot | missed, pending |
-| Solver agreement of the IM3 products, a project row | <= 0.5 dB | 0.13 dB | tt, ss_cold | met |
+| Solver agreement of the IM3 products, a project row | <= 0.5 dB | 0.08 dB | tt, ss_cold | met |
 
 Open items, with their reasons and best figures, are listed in
 `signoff/pending`. The design review and its coverage are in
@@ -89,9 +89,11 @@ The tests, which CI runs:
 
 `make test` draws the core, runs the pytest tests of the measurement code and
 then `signoff run` on each configuration in `signoff/`. Other targets are
-`make size F=2.44e9` (AT width and bias from ngspice sweeps, written to
-`build/size/`), `make iip3 CORNER=ff` and `make split` (IIP3 of the MGTR stage
-and of the quad apart, and the RF current share).
+`make size F=2.44e9` (AT width and bias from ngspice sweeps, checked at tt by
+a two-tone transient of the stage, written to `build/size/`; 253 s of CPU, of
+which the two-tone check took 20 s), `make iip3 CORNER=ff` and `make split`
+(IIP3 of the MGTR stage and of the quad apart, and the RF current share).
+`doc/size_table.md` is the committed copy of `build/size/size_table.md`.
 
 ## Core layout
 
@@ -131,8 +133,8 @@ packages (and ngspice from Debian if it is missing) and runs `make test`.
 
 ## Run time
 
-One `signoff run` of `signoff/hodmix.toml` took 3.0 minutes of wall time and
-14.7 CPU minutes on an 8-core machine. CPU time of one run of each bench at
+One `signoff run signoff/hodmix.toml -j 3` took 5.3 minutes of wall time and
+14.3 CPU minutes. CPU time of one run of each bench at
 tt, measured with `signoff sim`:
 
 | Bench | What it runs | CPU time |

@@ -26,5 +26,32 @@ tt, 0.83 at ff), which no law that follows the AT alone can give. This is
 what leaves ff_hot the weakest corner of the cancellation, and what the 3-bit
 code could trim. The binding rows run at the default code.
 
+## Default code
+
+`make size` also checks its tt pick with a two-tone transient of the MT and
+AT on the same fold node, over shifts 40 mV either side of the pick. The
+G_m'' pick of 298 mV gives +14.7 dBm there, and the two-tone optimum is
+294.9 mV (+14.9 dBm), an AT gate of 0.608 V at 0.59 uA/um. The AT replica is
+sized so that code 100 lands there: 59 fingers on a 25 uA feed give
+vba = 0.608 V and 27.1 uA in the AT at tt (bias_block). The AT takes 3.4 % of
+I_MT at tt and 3.5 % at ff_hot, inside the plan's 5 % and 15 %.
+
+The whole mixer peaks one and a half steps higher. We ran the iip3 bench at
+tt with each code tied inside a copy of the cell (not kept):
+
+| Code | vba (V) | IIP3 (dBm) |
+|---|---|---|
+| 000 | 0.650 | +6.22 |
+| 001 | 0.639 | +6.49 |
+| 010 | 0.629 | +6.60 |
+| 011 | 0.619 | +6.61 |
+| 100 | 0.608 | +6.49 |
+| 101 | 0.598 | +6.30 |
+| 110 | 0.588 | +6.04 |
+| 111 | 0.577 | +5.82 |
+
+The stage check holds the LO static, so it misses what the running quad does
+to the fold node. The cost at the default is 0.1 dB at tt.
+
 The table was made with `python3 -m hodmix.size --freq 2.44e9`; its copy is
 `doc/size_table.md`, and `doc/gm2.png` is its plot.

@@ -27,3 +27,7 @@ the IM3 at ss_hot, where the IIP3 is near +9 dBm and the IM3 products are 78 dB
 under the tones. We raised the settling of the two-tone benches from 20 to
 200 ns, which gives 37 dB of floor margin there at about 30 s of CPU a run.
 The bench current starts the bias, so none of this is a start-up hazard.
+
+The AT feed and the fold replica were later cut to 25 and 116 uA, and the MT
+replica grew to 334 uA. Their time constants and the settle figures that
+followed are in bias-power.md.

@@ -31,6 +31,10 @@ code range (attempt 3) confirms that the AT bias is not the limit.
 
 To reach 6 dB the quad and IF side must rise to about +16 dBm, which points
 at more switch current within the 12 mW power limit (the LO buffer's 3.7 mW
-and the bias block's 1.1 mW are the places to find it), and the stage's own
-step must reach 6 dB, which needs the sizing to be checked against a two-tone
-of the stage rather than the fitted G_m'' alone.
+is the place to find it, since the bias block now needs 1.35 mW for matching,
+see bias-power.md), and the stage's own step must reach 6 dB.
+
+`make size` now checks its pick with a two-tone of the stage on the core's
+fold node. The optimum lies 3 mV from the G_m'' pick and gains 0.2 dB there,
+so the fit was not what held the stage's step down. With code 100 moved to
+that optimum the signoff run gives a step of 2.32 dB.
