@@ -32,8 +32,7 @@ code range (attempt 3) confirms that the AT bias is not the limit.
 To reach 6 dB the quad and IF side must rise to about +16 dBm, which points
 at more switch current within the 12 mW power limit (the LO buffer's 3.7 mW
 and the bias block's 1.1 mW are the places to find it), and the stage's own
-step must reach 6 dB, which needs the sizing to be checked against a two-tone
-of the stage rather than the fitted G_m'' alone.
+step must reach 6 dB.
 
 ## What holds the quad side near +10 dBm
 
@@ -86,3 +85,43 @@ flatter than the stage alone, because the quad side adds its own IM3 almost
 in phase.
 
 ## Attempts 4 to 6
+
+| Attempt | Change | AT on (dBm) | AT off (dBm) | Step (dB) | Kept |
+|---|---|---|---|---|---|
+| 4 | AT replica resized so that code 100 sits at the stage's two-tone optimum (vba 0.608 V at tt) | +6.4 | +4.1 | +2.32 | yes |
+| 5 | I_sw 1.5 mA a side: fold source 403 um, cascode 126 um, bleed sinks 120 um at 0.6 mA, IF common mode 0.45 V | +8.20 (+8.71 at vba 0.625 to 0.645 V) | +4.68 | +3.5 (+4.0) | no, 13.2 mW |
+| 6 | switches in triode (vbl at vss) | +6.05 | +5.14 | +0.9 | no, gain 3.4 dB at tt, 0.98 dB at ff_cold |
+
+Attempt 4 is the signoff run (mgtr bench, schematic, tt) of the circuit in
+this checkout. `make size` now checks its pick with a two-tone of the stage
+on the core's fold node (fold source, on switch and the fold capacitance).
+That optimum lies 3 mV from the G_m'' pick and gains 0.2 dB there, so the fit
+was not what held the stage's step down.
+
+Attempts 5 and 6 were scratch copies of the mix and mgtr decks at tt on the
+schematic, run with `signoff sim`, and were not kept. In attempt 5 the quad
+side with a linear transconductor (split_quad copy) rose from +8.6 to
++9.3 dBm, far less than the +12.8 dBm that the review found with ideal fold
+sources and sinks, because the wider fold source, cascode and sinks add their
+own capacitance to the fold and IF nodes. The mixer drew about 13.2 mW,
+over the 12 mW limit. In attempt 6 the quad side alone reached +12.7 dBm
+(+14.8 dBm at 1.2 mA), but the triode switches no longer isolate the fold
+node from the IF, so the AT-off level rose with the AT-on level and the step
+fell to 0.9 dB; without the bleed sinks and at 1.5 mA it read +7.55 against
++5.98 dBm, and with an NMOS cascode between the stage and the fold node +7.3
+against +5.1 dBm. Series resistance of 300 and 1000 ohm in the AT gate
+coupling made the IIP3 worse (+4.3 and +3.7 dBm).
+
+## Analysis
+
+The whole mixer's IM3 is the sum of the stage's and the quad side's, added
+nearly in phase (a phasor fit of the vba scan above puts the quad side in
+situ at +5.7 to +7 dBm). With the MT alone at +6.7 dBm and the stage at its
+in-situ best near +16 dBm, a 6 dB step needs the quad side at about +15 dBm
+in situ. The quad's IM3 follows (i_RF / I_sw) squared, so that needs close to
+2 mA a side at today's RF current. Attempt 5 shows that 1.5 mA already costs
+1.2 mW over the limit and that the devices needed to carry it bring back
+capacitance on the fold node, which is what the switches' IM3 depends on.
+Less RF current a switch at the same gain needs a larger load, which the
+IF common mode and the 1.62 V supply do not allow. The row therefore stays
+pending with its best figure of 2.32 dB.
