@@ -19,13 +19,13 @@ size:
 
 # one point of process, temperature and supply, through the corner of that process
 # every bench runs even when one misses a row; the exit status tells
-sim:
+sim: layout
 	status=0; for bench in mix iip3 s11; do \
 	  signoff sim $(CONFIG) $$bench --corner $(firstword $(call corners,$(CORNER))) \
 	    --at temp=$(TEMP) --at vdd=$(VDD) --samples 0 || status=1; \
 	done; exit $$status
 
-iip3:
+iip3: layout
 	status=0; for corner in $(call corners,$(CORNER)); do \
 	  signoff sim $(CONFIG) iip3 --corner $$corner --samples 0 --out build/iip3_$$corner || status=1; \
 	done; exit $$status

@@ -1,10 +1,8 @@
 * hodmix iip3: two tones at 2.46 and 2.47 GHz, -30 dBm each, two coherent 100 ns windows
 
 .include benches/twotone.spice
-.save @m.xdut.xcore.xquad.xsw_pp.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xquad.xsw_pn.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xquad.xsw_np.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xquad.xsw_nn.msky130_fd_pr__pfet_01v8[id]
+.save @r.xdut.xload.xrl_p.rhead[i] @r.xdut.xload.xrl_n.rhead[i]
+.save @m.xdut.xload.xbl_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xload.xbl_n.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
@@ -16,13 +14,17 @@ tran 5p 400n 199n
 let vdiff = v(ifp) - v(ifn)
 wrdata iip3.txt vdiff v(xdut.vbm) v(xdut.vba) v(xdut.xcore.fold_p) v(xdut.xcore.fold_n)
 
-* switch current of each side, averaged over the second window
-linearize @m.xdut.xcore.xquad.xsw_pp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xquad.xsw_pn.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xquad.xsw_np.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xquad.xsw_nn.msky130_fd_pr__pfet_01v8[id]
+* switch current, from the load side, averaged over the second window
+* R_L and the bleed sink carry all the DC that the switches put into the IF
+* nodes, while the devices of the extracted core have no names to probe. Each
+* IF node takes half of each side's current over an LO period, so only the
+* mean of both sides can be read here.
+linearize @r.xdut.xload.xrl_p.rhead[i] @r.xdut.xload.xrl_n.rhead[i] @m.xdut.xload.xbl_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xload.xbl_n.msky130_fd_pr__nfet_01v8[id]
 let first = 20200
 let last = length(time) - 2
-let isw_p_ma = 1e3 * abs(mean(@m.xdut.xcore.xquad.xsw_pp.msky130_fd_pr__pfet_01v8[id][first,last] + @m.xdut.xcore.xquad.xsw_pn.msky130_fd_pr__pfet_01v8[id][first,last]))
-let isw_n_ma = 1e3 * abs(mean(@m.xdut.xcore.xquad.xsw_np.msky130_fd_pr__pfet_01v8[id][first,last] + @m.xdut.xcore.xquad.xsw_nn.msky130_fd_pr__pfet_01v8[id][first,last]))
-echo "isw_p_ma = $&isw_p_ma"
-echo "isw_n_ma = $&isw_n_ma"
+let load_p = @r.xdut.xload.xrl_p.rhead[i][first,last] + @m.xdut.xload.xbl_p.msky130_fd_pr__nfet_01v8[id][first,last]
+let load_n = @r.xdut.xload.xrl_n.rhead[i][first,last] + @m.xdut.xload.xbl_n.msky130_fd_pr__nfet_01v8[id][first,last]
+let isw_ma = 1e3 * mean(load_p + load_n) / 2
+echo "isw_ma = $&isw_ma"
 .endc
 .end

@@ -2,6 +2,7 @@
 
 .param f_lo=2.44e9 f_rf1=2.46e9 f_rf2=2.47e9 a_rf1=14.142m a_rf2=14.142m ac_rf=0 aux=1
 .include benches/fixture_rf.spice
+.include cells/hodmix_gm.spice
 
 vdd vdd 0 {vdd}
 bref vdd ibias i=20u*(temper+273.15)/300.15

@@ -3,6 +3,8 @@
 .param f_lo=2.44e9 f_rf1=2.46e9 f_rf2=2.47e9 a_rf1=14.142m a_rf2=14.142m ac_rf=0 aux=1
 .param gm_lin=6.25m i_gm=0.825m
 .include benches/fixture.spice
+.include cells/hodmix_fold.spice
+.include cells/hodmix_quad.spice
 
 * linear stand-in for hodmix_gm: the cell's passives, an ideal G_m(F) from
 * make size at typical, the MT and AT DC current (PTAT, as the bias gives it),

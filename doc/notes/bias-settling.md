@@ -27,3 +27,21 @@ the IM3 at ss_hot, where the IIP3 is near +9 dBm and the IM3 products are 78 dB
 under the tones. We raised the settling of the two-tone benches from 20 to
 200 ns, which gives 37 dB of floor margin there at about 30 s of CPU a run.
 The bench current starts the bias, so none of this is a start-up hazard.
+
+## The mix window
+
+The mix bench reads gain, power and the fold cascode margin in a 50 ns window
+from 20 ns, while vbc still moves for about 25 ns at tt. One 270 ns transient
+at each corner, on the extracted core with `signoff sim`, gave the figures of
+the bench's window and of a window at 200 ns, after the settling that the
+two-tone benches check:
+
+| Corner | Window | cg_db | power_mw | cascode_margin_v |
+|---|---|---|---|---|
+| tt | 20 to 70 ns | 6.4333 | 11.7394 | 0.16504 |
+| tt | 200 to 250 ns | 6.4365 | 11.7383 | 0.16472 |
+| ss_hot | 20 to 70 ns | 6.3787 | 12.1287 | -0.18863 |
+| ss_hot | 200 to 250 ns | 6.3764 | 12.1262 | -0.18827 |
+
+No figure moves by more than 0.004 dB, 3 uW or 0.4 mV, so the bench keeps its
+70 ns run, about a quarter of the CPU time of a run that waits 200 ns.
