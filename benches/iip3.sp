@@ -15,10 +15,10 @@ let vdiff = v(ifp) - v(ifn)
 wrdata iip3.txt vdiff v(xdut.vbm) v(xdut.vba) v(xdut.xcore.fold_p) v(xdut.xcore.fold_n)
 
 * switch current, from the load side, averaged over the second window
-* R_L and the bleed sink carry all the DC that the switches put into the IF
-* nodes, while the devices of the extracted core have no names to probe. Each
-* IF node takes half of each side's current over an LO period, so only the
-* mean of both sides can be read here.
+* The extraction renumbers the switches, so they cannot be probed, but R_L and
+* the bleed sink carry all the DC that they put into the IF nodes. Each IF node
+* takes half of each side's current over an LO period, so only the mean of
+* both sides can be read here.
 linearize @r.xdut.xload.xrl_p.rhead[i] @r.xdut.xload.xrl_n.rhead[i] @m.xdut.xload.xbl_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xload.xbl_n.msky130_fd_pr__nfet_01v8[id]
 let first = 20200
 let last = length(time) - 2
