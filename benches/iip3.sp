@@ -9,8 +9,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 200 ns settling, windows at 200 and 300 ns, one spare ns ahead of the first
-tran 5p 400n 199n
+* 100 ns settling, windows at 100 and 200 ns, one spare ns ahead of the first
+* The post checks that the bias and fold nodes have settled between the two
+* window starts and that the IM3 stands clear of the window difference.
+tran 5p 300n 99n
 let vdiff = v(ifp) - v(ifn)
 wrdata iip3.txt vdiff v(xdut.vbm) v(xdut.vba) v(xdut.xcore.fold_p) v(xdut.xcore.fold_n)
 

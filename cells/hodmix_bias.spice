@@ -11,7 +11,6 @@ xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2
 xsink_fold vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=70.86 l=2 nf=12
 + ad=10.27 as=11.99 pd=74.34 ps=86.73
 * cascode bias sink, ratio 4
-* At ss it runs out of V_DS, and vbc bottoms out near 0.12 V.
 xsink_casc vbc ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8
 + ad=6.96 as=8.7 pd=50.32 ps=62.9
 
@@ -20,18 +19,15 @@ xsink_casc vbc ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8
 * alike, so it moves I_sw by a fraction of I_sw only.
 xfold_src fold_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
-xfold_casc vbp vbc fold_mid vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.15 nf=1
-+ ad=1.812 as=1.812 pd=13.08 ps=13.08
+xfold_casc vbp vbc fold_mid vdd sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 nf=1
++ ad=2.538 as=2.538 pd=18.08 ps=18.08
 
 * cascode bias
-* vbc = vdd - I R - V_SG of a short pfet, which follows the cascode's threshold
-* and body effect. I R (0.51 V at typical) puts the source's V_SD near
-* V_dsat + 0.1 V. The resistor length sets that margin.
-* The branch runs 78 uA through 6.5 kohm, so vbc recovers within 20 ns from
-* the kick that the cascodes give it when the LO starts.
-xcasc_res vdd casc_top vss sky130_fd_pr__res_high_po w=2.85 l=55.8
-xcasc_diode vbc vbc casc_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+* vbc = vdd - V_SG of one short pfet at 7 times the cascode's density: its
+* extra overdrive, less the cascode's body effect, is the fold source's V_SD,
+* and it follows the source's V_dsat across process.
+xcasc_diode vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 nf=1
++ ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * PMOS feeds, gates on vbp, cascodes below the fold cascode's density
 
@@ -100,18 +96,16 @@ xaux_clamp vba aux_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switch gate bias
-* A switch replica (5 um finger, bulk vdd) hangs from a 0.70 vdd divider, and
-* a resistor to vss, not ibias, sets its current. vbl then tracks the switch's
-* V_SG and rises 0.5 V per volt of vdd, near the 0.35 V per volt that half the
-* LO swing less the switch's body effect asks for. A PTAT current through a
-* resistor from vdd would give 1 V per volt and miss ss hot and ff cold.
-* The branch runs near 130 uA, because the switch gates pump charge into vbl
-* when the LO starts: at 13 uA vbl took over 100 ns to come back.
-xlo_top vdd lo_src vss sky130_fd_pr__res_high_po w=5.73 l=86.87
-xlo_bottom lo_src vss vss sky130_fd_pr__res_high_po w=5.73 l=204.5
+* vbl = (vdd - I R_top - V_SG) R_load / (R_load + R_top), a switch replica
+* under R_top with a PTAT sink of ratio 3. The PTAT drop on R_top cancels the
+* replica's fall of V_SG with temperature, so the fold node stays near 0.8 V.
+* R_top and R_load set vbl to 0.37 V at tt and 0.20 to 0.57 V over the corners.
+xlo_top vdd lo_src vss sky130_fd_pr__res_high_po w=5.73 l=102
+xlo_sink lo_src ibias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=6
++ ad=5.22 as=6.96 pd=37.74 ps=50.32
 xlo_diode vbl vbl lo_src vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=10
 + ad=7.25 as=8.7 pd=52.9 ps=63.48
-xlo_load vbl vss vss sky130_fd_pr__res_high_po w=5.73 l=351.5
+xlo_load vbl vss vss sky130_fd_pr__res_high_po w=5.73 l=145
 
 * decoupling
 xdec_vbm0 vbm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

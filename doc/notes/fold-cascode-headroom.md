@@ -1,0 +1,128 @@
+# Fold cascode headroom at the hot corners
+
+The project row fold_cascode_margin asks that the fold cascode keep its V_SD
+0.15 V above its V_dsat at the worst instant of the mix window. That instant
+is the jump of the fold node at each LO crossover: the switches break before
+they make, and the fold current lifts the node by about 0.2 V for a few tens
+of ps. With the first bias block the row read -0.18 V at ss_hot, 0.05 V at
+ff_hot and 0.147 V at tt.
+
+## Cause
+
+Two generators put the fold node and the cascode in each other's way.
+
+- vbc was vdd minus a PTAT I R minus the V_SG of a short pfet. At ss the
+  cascode needs 1.1 to 1.2 V of V_SG, vbc had to fall near 0.1 V, and its NMOS
+  sink ran out of V_DS. vbc bottomed out at 0.12 V, and at ss_hot the fold
+  source sat at its V_dsat while the cascode went into triode.
+- vbl came from a switch replica in weak inversion whose current was set by
+  vbl itself. Its V_SG falls about 1.6 mV/K, so vbl rose 0.26 V from -40 to
+  125 C at both ss and ff, and the fold node with it (0.77 V cold, 0.90 V hot).
+
+## Fix
+
+- vbc is now vdd minus the V_SG of a single 0.9/0.15 pfet diode at 80 uA,
+  7 times the cascode's density. Its extra overdrive, less the cascode's body
+  effect, is the fold source's V_SD, which follows the source's V_dsat across
+  process because both pfets shift together.
+- vbl is now (vdd - I R_top - V_SG) R_load / (R_load + R_top), with I from a
+  PTAT sink of ratio 3. The PTAT drop on R_top cancels most of the replica's
+  temperature slope, so vbl is nearly flat in temperature and the fold node
+  sits at 0.78 to 0.81 V at every corner.
+- The fold cascodes grew from 100 to 140 um (14 fingers of 10 um), which
+  brings their V_dsat from 0.37 to 0.33 V at ff_hot and leaves vbc at 0.17 to
+  0.18 V at ss instead of 0.12 V. The replica cascode in hodmix_bias follows at 1/8
+  (17.5 um), and `layout/hodmix_core.tcl` has `cas_w 140` and `cas_nf 14`.
+
+The new vbc node sees 5.0 kohm at tt and the new vbl node 3.0 kohm, against
+7.9 and 4.9 kohm before (.ac of the bias block into its loads at 1 kHz). In a
+300 ns two-tone run from the operating point at tt, vbl moved 0.03 mV between
+50 and 100 ns against 0.13 mV before. The bias block draws 633 uA at tt against
+639 uA before (bias_block bench).
+
+## Results
+
+Mix bench with the fold source's V_SD and V_dsat and the bias nodes saved as
+well, and the iip3 bench, both by `signoff sim` at commit 0d90517 (before) and
+in the `signoff run signoff/hodmix.toml` of this change (after). Levels are
+means over the mix window, and "source slack" is the fold source's V_SD less
+its V_dsat.
+
+| Corner | vbl (V) | vbc (V) | Fold mean (V) | Fold max (V) | Source V_SD (V) | Source slack (V) | Margin (V) | Gain (dB) | IIP3 (dBm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, before | 0.419 | 0.325 | 0.821 | 1.026 | 0.372 | 0.102 | 0.147 | 6.95 | +6.42 |
+| tt, after | 0.367 | 0.413 | 0.782 | 0.974 | 0.350 | 0.078 | 0.258 | 6.62 | +6.54 |
+| ss_cold, before | 0.179 | 0.118 | 0.770 | 0.959 | 0.276 | 0.062 | 0.179 | 7.86 | +3.84 |
+| ss_cold, after | 0.208 | 0.178 | 0.791 | 0.962 | 0.261 | 0.046 | 0.223 | 7.78 | +3.78 |
+| ss_hot, before | 0.436 | 0.123 | 0.908 | 1.068 | 0.362 | 0.007 | -0.180 | 7.54 | +8.90 |
+| ss_hot, after | 0.236 | 0.171 | 0.812 | 0.978 | 0.402 | 0.048 | -0.073 | 5.78 | +5.97 |
+| ff_cold, before | 0.466 | 0.690 | 0.764 | 0.962 | 0.268 | 0.054 | 0.561 | 4.61 | +5.06 |
+| ff_cold, after | 0.500 | 0.682 | 0.790 | 0.971 | 0.303 | 0.090 | 0.545 | 4.63 | +4.93 |
+| ff_hot, before | 0.729 | 0.576 | 0.897 | 1.133 | 0.467 | 0.120 | 0.046 | 6.06 | +6.95 |
+| ff_hot, after | 0.554 | 0.622 | 0.790 | 1.013 | 0.507 | 0.160 | 0.169 | 4.91 | +10.60 |
+
+Power at tt is 11.04 mW against 11.05 mW. At ss_hot the on switch now works
+in triode (its V_SD 0.16 V under V_dsat), which costs 1.8 dB of gain and 2.9 dB
+of IIP3 there, and the gain spread of the ss process over supply and
+temperature rises from 0.7 to 2.3 dB (spread bench, limit 3 dB). At ff_hot the
+switch is 0.05 V into triode and the IIP3 rises. At tt it stays 0.12 V clear
+of V_dsat.
+
+The vbc diode runs above the density where a pfet's V_SG is flat in
+temperature, while the cascode runs below it, so the source's slack grows from
+0.08 V at tt to 0.16 V at ff_hot. That slack is margin the row cannot use, and
+it is why the cascode had to grow to hold ff_hot. The eight mismatch seeds of
+the iip3 bench at tt, which include this small diode, gave +3.1 to +7.0 dBm
+in the same signoff run.
+
+## Generators that fell short
+
+Each was run through the bias block into its real loads (operating point at
+the five corners) and, where it looked right, through the mix bench.
+
+- vbc from the same diode but with the 100 um cascode and an ideal PTAT sink
+  held the source 0.05 to 0.12 V above V_dsat. With the real ratio-4 sink the
+  ss corners fell to 0.00 to 0.03 V, because vbc had to reach 0.05 V at
+  ss_hot. The wider cascode needs less V_SG, which raised vbc out of most of
+  that floor.
+- A replica of the fold source (gate on vbp, in triode) or a PTAT I R above a
+  wider diode gave the diode some of the cascode's body effect, but kept the
+  rise of slack with temperature (0.02 to 0.08 V more at the hot corners with
+  an ideal sink). Any sum of PTAT-fed pfet drops and PTAT I R that reaches the
+  1.3 to 1.5 V needed rises with temperature.
+- vbl from a divider-fed switch replica near the switch's current density
+  (PTAT sink) rose only 0.07 V from -40 to 125 C, but the divider's 0.8 V per
+  volt of vdd and the replica's process shift spread vbl by 0.45 V between
+  ss_cold and ff_cold against about 0.33 V wanted, so ff_hot stayed too high.
+- With the new generators and the 100 um cascode, ff_hot read 0.135 V: the
+  source's 0.13 V of slack there and the 0.37 V cascode V_dsat left too
+  little. A 120 um cascode gave 0.151 V, and 140 um gives 0.169 V for 0.1 to
+  0.35 dB of gain.
+
+## ss_hot is out of reach
+
+At ss_hot the supply is 1.62 V, the fold current is 2.45 mA (PTAT), the
+source's V_dsat is 0.355 V and the cascode's 0.33 V. Once vbl is low enough,
+the on switch goes into triode and the fold node can no longer follow vbl: it
+rests on the IF common mode (0.53 V at ss_hot) plus the switch drop, and the
+crossover jump rides on top. The row then needs
+
+    1.62 V - (0.355 + 0.05) V source - 0.33 V cascode - 0.15 V >= fold max
+
+so the fold node may not peak above 0.73 V. In a copy of the mix deck with
+vbl and vbc held by ideal sources and the cascode width as a parameter
+(scratch runs, `signoff sim` at ss_hot), the source held 0.05 to 0.07 V above
+V_dsat:
+
+| Cascode | vbl (V) | Fold max (V) | Margin (V) | Gain (dB) |
+|---|---|---|---|---|
+| 100 um | 0.10 | 0.92 | -0.07 | 5.18 |
+| 100 um | 0.00 | 0.87 | -0.03 | 4.67 |
+| 150 um | 0.00 | 0.87 | +0.02 | 4.31 |
+| 200 um | 0.00 | 0.87 | +0.06 | 3.92 |
+
+Even vbl at vss with a 200 um cascode leaves 0.06 V, with the gain under
+4 dB. Closing the row at ss_hot needs a lower IF common mode at that corner
+(load and bleed sinks) or a smaller crossover jump (LO buffer and quad), and
+the bias block cannot give either. ff_hot at 1.62 V, a crossing outside the
+corner list, behaves alike (-0.05 V).
