@@ -12,7 +12,7 @@ corners = $(if $(filter tt ss ff,$(1)),$(shell sed -n 's/^name = "\($(1)[a-z_]*\
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := signoff/hodmix_core.toml
 
-.PHONY: size sim iip3 split stress crossings test layout extract lvs layout-png
+.PHONY: size sim iip3 split stress crossings window test layout extract lvs layout-png
 
 size:
 	python3 -m hodmix.size --freq $(F) --out build/size
@@ -53,7 +53,14 @@ stress:
 # crossings outside CI: block benches at ss 1.62 V -40 C and ff 1.62 V 125 C,
 # the whole mixer at process against the opposite passive corner
 crossings: layout
-	python3 -m hodmix.crossings --out build/crossings --doc doc/crossings.md
+	python3 -m hodmix.crossings --jobs 2 --out build/crossings --doc doc/crossings.md
+
+# mix figures in the bench's window against a window after 200 ns, tt and ss_hot
+window: layout
+	for corner in tt ss_hot; do \
+	  signoff sim signoff/crossings/hodmix_crossings.toml mix_window --corner $$corner --samples 0 \
+	    --out build/window_$$corner || exit 1; \
+	done
 
 # drawn core: GDS in build/gds, extraction (capacitance only) in build/extracted
 layout:

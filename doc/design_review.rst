@@ -177,3 +177,83 @@ Found in simulation
      - Block testbenches are run through ``signoff sim``, which sets that
        mode.
      - gm_block, bias_block and lobuf_block in signoff/hodmix.toml.
+
+Findings on the first circuit
+-----------------------------
+
+A second review read the netlists of the first circuit, ran its benches again
+and looked at the waveforms. Its findings are F1 to F5. Unless a row names
+another run, figures come from ``signoff sim`` on the whole mixer with the
+extracted hodmix_core and the schematics of hodmix_load, hodmix_bias and
+hodmix_lobuf. The mgtr and split benches run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by, and result
+   * - F1
+     - The MGTR step is lost between the stage and the quad. The whole
+       mixer steps 2.1 dB against the 6 dB limit, while the stage alone steps
+       4.0 dB and the quad side with a linear transconductor sits near
+       +10 dBm.
+     - high
+     - Two mechanisms were named with a run each. The quad side is held by
+       the switches' own capacitive IM3, which falls with the LO frequency and
+       grows with the fold capacitance (``split_switch``). The stage's optimum
+       moves inside the mixer because the RF voltage on its drains brings in
+       the drain terms of the MT and AT currents (``split_drain``). The AT
+       replica was resized so that code 100 sits at the stage's two-tone
+       optimum, and ``make size`` confirms its pick with a two-tone of the
+       stage. Attempts 5 (1.5 mA a side) and 6 (switches in triode) were run
+       and not kept (doc/notes/mgtr-step.md).
+     - Row mgtr_iip3_gain, missed and pending: +6.37 against +4.04 dBm,
+       2.33 dB (mgtr bench, schematic, tt). ``make split`` holds the split
+       runs. Attempt 5 reached 3.5 dB at 13.2 mW, over the 12 mW limit.
+   * - F2
+     - The MT replica was one 2 um finger, so I_sw spread with a sigma of
+       55 uA over the eight seeds against the plan's 40 uA.
+     - medium
+     - Four-finger MT replica, fold replica 1:16
+       (doc/notes/mt-replica-matching.md). The iip3 bench prints the switch
+       current, read at the loads, and row switch_current_mismatch holds its
+       sigma.
+     - Row switch_current_mismatch, met: 38.5 uA over the eight seeds at tt
+       (0.933 to 1.071 mA). The bias testbench over 100 seeds gives 33.6 uA
+       for the mean of both sides, so the margin is thin. Row iip3_mismatch,
+       met: +5.87 to +6.97 dBm.
+   * - F3
+     - fold_cascode_margin is missed at ss_hot (-0.18 V) and ff_hot
+       (0.05 V). Its worst instant is the crossover jump of the fold node.
+     - medium
+     - New vbc generator (one short pfet diode at 7 times the cascode's
+       density), new vbl generator (switch replica under a PTAT drop on
+       R_top), fold cascodes from 100 to 140 um
+       (doc/notes/fold-cascode-headroom.md).
+     - Row fold_cascode_margin: 0.238 V (tt), 0.175 V (ss_cold), 0.558 V
+       (ff_cold) and 0.174 V (ff_hot), met. ss_hot reads -0.108 V, missed
+       and pending. Three attempts and a scan with ideal bias sources show it
+       out of reach of the bias block at 1.62 V and 125 C.
+   * - F4
+     - The mix window starts at 20 ns while vbc still moves for about 25 ns
+       at tt, so power and cascode margin are read partly during settling.
+     - low
+     - None needed. A copy of the mix bench that also reads a window at 200
+       to 250 ns (``make window``) shows that the figures do not move.
+     - ``make window`` at tt and ss_hot (doc/notes/bias-settling.md).
+   * - F5
+     - The switch gates reached 2.0 V at the LO start at tt.
+     - low
+     - The stress bench reports the largest V_GS, V_GD and V_GB of every MOS
+       over the start and in steady state (``make stress``). The LO buffer's
+       stage-1 outputs rose to 2.09 V at ff_cold and 1.98 V, fixed with
+       cross-coupled neutralisation MIMs and 270 ohm gate resistors
+       (doc/notes/device-voltages.md).
+     - ``make stress CORNER=ff_cold TEMP=-40 VDD=1.98``: largest V_GS and
+       V_GD 1.981 V, 1 mV of LO ringing beyond the rails. The switch gates'
+       V_GB reaches 3.14 V at the start with the channel inverted, argued in
+       the note and not simulated.

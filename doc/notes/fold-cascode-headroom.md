@@ -42,38 +42,32 @@ The new vbc node sees 5.0 kohm at tt and the new vbl node 3.0 kohm, against
 
 ## Results
 
-Mix bench with the fold source's V_SD and V_dsat and the bias nodes saved as
-well, and the iip3 bench, both by `signoff sim` at commit 0d90517 (before) and
-in the `signoff run signoff/hodmix.toml` of this change (after). Levels are
-means over the mix window, and "source slack" is the fold source's V_SD less
-its V_dsat.
+The figures below come from `signoff sim signoff/hodmix.toml` on the circuit
+of this checkout: the mix bench (fold node mean, margin, gain, power) and the
+iip3 bench on the extracted core, and the bias_block bench (vbl, vbc) on the
+schematic of the bias block, one run each at every corner with `--samples 0`.
+The circuit also holds the LO buffer with its smaller stage 2
+(device-voltages.md).
 
-| Corner | vbl (V) | vbc (V) | Fold mean (V) | Fold max (V) | Source V_SD (V) | Source slack (V) | Margin (V) | Gain (dB) | IIP3 (dBm) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, before | 0.419 | 0.325 | 0.821 | 1.026 | 0.372 | 0.102 | 0.147 | 6.95 | +6.42 |
-| tt, after | 0.367 | 0.413 | 0.782 | 0.974 | 0.350 | 0.078 | 0.258 | 6.62 | +6.54 |
-| ss_cold, before | 0.179 | 0.118 | 0.770 | 0.959 | 0.276 | 0.062 | 0.179 | 7.86 | +3.84 |
-| ss_cold, after | 0.208 | 0.178 | 0.791 | 0.962 | 0.261 | 0.046 | 0.223 | 7.78 | +3.78 |
-| ss_hot, before | 0.436 | 0.123 | 0.908 | 1.068 | 0.362 | 0.007 | -0.180 | 7.54 | +8.90 |
-| ss_hot, after | 0.236 | 0.171 | 0.812 | 0.978 | 0.402 | 0.048 | -0.073 | 5.78 | +5.97 |
-| ff_cold, before | 0.466 | 0.690 | 0.764 | 0.962 | 0.268 | 0.054 | 0.561 | 4.61 | +5.06 |
-| ff_cold, after | 0.500 | 0.682 | 0.790 | 0.971 | 0.303 | 0.090 | 0.545 | 4.63 | +4.93 |
-| ff_hot, before | 0.729 | 0.576 | 0.897 | 1.133 | 0.467 | 0.120 | 0.046 | 6.06 | +6.95 |
-| ff_hot, after | 0.554 | 0.622 | 0.790 | 1.013 | 0.507 | 0.160 | 0.169 | 4.91 | +10.60 |
+| Corner | vbl (V) | vbc (V) | Fold mean (V) | Margin (V) | Gain (dB) | Power (mW) | IIP3 (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.369 | 0.413 | 0.840 | 0.238 | 6.30 | 11.64 | +6.34 |
+| ss_cold | 0.203 | 0.178 | 0.875 | 0.175 | 7.03 | 8.12 | +4.05 |
+| ss_hot | 0.228 | 0.171 | 0.884 | -0.108 | 4.82 | 12.32 | +4.31 |
+| ff_cold | 0.508 | 0.682 | 0.830 | 0.558 | 4.68 | 11.42 | +2.18 |
+| ff_hot | 0.565 | 0.622 | 0.830 | 0.174 | 5.00 | 16.64 | +7.46 |
 
-Power at tt is 11.04 mW against 11.05 mW. At ss_hot the on switch now works
-in triode (its V_SD 0.16 V under V_dsat), which costs 1.8 dB of gain and 2.9 dB
-of IIP3 there, and the gain spread of the ss process over supply and
-temperature rises from 0.7 to 2.3 dB (spread bench, limit 3 dB). At ff_hot the
-switch is 0.05 V into triode and the IIP3 rises. At tt it stays 0.12 V clear
-of V_dsat.
+The row is met at four corners and missed at ss_hot. With the first bias
+block it read 0.147 V at tt, -0.18 V at ss_hot and 0.05 V at ff_hot. At ss_hot
+the on switch now works in triode, which holds the gain there to 4.8 dB, and
+the gain spread of the ss process over supply and temperature reads 2.72 dB
+against the 3 dB limit (spread bench on the extracted core, `signoff sim`).
+The power row is held at tt only.
 
 The vbc diode runs above the density where a pfet's V_SG is flat in
-temperature, while the cascode runs below it, so the source's slack grows from
-0.08 V at tt to 0.16 V at ff_hot. That slack is margin the row cannot use, and
-it is why the cascode had to grow to hold ff_hot. The eight mismatch seeds of
-the iip3 bench at tt, which include this small diode, gave +3.1 to +7.0 dBm
-in the same signoff run.
+temperature, while the cascode runs below it, so the source's slack over its
+V_dsat grows from tt to ff_hot. That slack is margin the row cannot use, and
+it is why the cascode had to grow to hold ff_hot.
 
 ## Generators that fell short
 
@@ -124,5 +118,10 @@ V_dsat:
 Even vbl at vss with a 200 um cascode leaves 0.06 V, with the gain under
 4 dB. Closing the row at ss_hot needs a lower IF common mode at that corner
 (load and bleed sinks) or a smaller crossover jump (LO buffer and quad), and
-the bias block cannot give either. ff_hot at 1.62 V, a crossing outside the
-corner list, behaves alike (-0.05 V).
+the bias block cannot give either. Both change the load or the quad, whose
+other rows (gain at ff_cold, IIP3 through the bleed sinks, the LO buffer's
+power) are met with little room, so the row stays pending at ss_hot.
+
+Two crossings outside the corner list (doc/crossings.md) behave alike: ff
+transistors at 1.62 V and 125 C read -0.055 V, and ss transistors with res and
+cap low at 1.62 V and -40 C read 0.147 V.

@@ -31,11 +31,19 @@ per side. The power column is the testbench's figure before the AT feed was
 halved.
 
 Fix: the replica is four fingers of the MT (1:2.5) on a 334 uA feed, and the
-fold replica went from 1:8 to 1:16 to pay back part of that current. The same
-iip3 run now gives I_sw from 0.95 to 1.02 mA (sigma 23 and 24 uA) and IIP3
-from +4.1 to +6.6 dBm (sigma 0.87 dB). These eight seeds fall on the low side
-of the 100-seed estimate of 32 to 36 uA, so the margin to 40 uA is thinner
-than they suggest.
+fold replica went from 1:8 to 1:16 to pay back part of that current. With the
+later bias generators (fold-cascode-headroom.md) and the switch current read at
+the loads on the extracted core, the iip3 bench over its eight seeds at tt
+(`signoff sim signoff/hodmix.toml iip3 --corner tt --samples 8`) gives I_sw
+from 0.933 to 1.071 mA, a sigma of 38.5 uA for the mean of both sides, and
+IIP3 from +5.87 to +6.97 dBm. The bias testbench over 100 seeds gives 33.6 uA
+for the same mean (34 and 38 uA for each side), and vbm and vbp share it about
+equally (correlation -0.49 and -0.50 with I_sw). The small vbc diode moves vbc
+by 12.6 mV sigma but does not move I_sw (correlation -0.07), because the fold
+replica's cascode sees the same vbc. The margin to 40 uA is about 15 %, and an
+eight-seed sigma scatters by about a quarter, so a ninth seed can miss. A
+larger MT replica is the lever, at about 0.6 mW for eight fingers, which the
+power row cannot pay.
 
 The kit also scales each corner's threshold shift with a device's total
 width (its factor is 1.09 at 2 um, 1.00 at 8 um and 0.98 at the MT's 20 um),
