@@ -27,8 +27,8 @@ set num_threads=1
 
 * 20 ns settling, then a 50 ns window holding one IF cycle
 * vbc still moves for about 25 ns at tt when the window opens. A window at
-* 200 ns moved gain, power and cascode margin by under 0.01 dB, 3 uW and
-* 0.4 mV at tt and ss_hot on the extracted core, so the short run stays.
+* 200 ns moves gain, power and cascode margin by at most 0.013 dB, 2 uW and
+* 0.7 mV at tt and ss_hot (make window), so the short run stays.
 tran 5p 70n 19n
 linearize v(ifp) v(ifn) v(vdd) i(vdd) v(xdut.xcore.fold_p) v(xdut.xcore.xfold_src_p) @m.xcopy.msky130_fd_pr__pfet_01v8[vdsat]
 let first = 200

@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed once before any circuit existed, and a second reading of
-the plan added two cases. Each finding below was worked through the first
-circuit on transistors. Figures come from ``signoff run signoff/hodmix.toml``
-on the schematic netlists (no block is drawn yet), unless a row names another
-run. "Met" means the row's figure holds at every corner it names.
+the plan added two cases. Each finding below was worked through the circuit on
+transistors. Figures come from ``signoff sim`` runs of the named bench on the
+circuit of this checkout, with the extracted hodmix_core and the schematics of
+the other blocks, unless a row names another netlist. "Met" means the row's
+figure holds at every corner it names.
 
 Findings on the plan
 --------------------
@@ -28,9 +29,10 @@ Findings on the plan
        fold source, bleed sinks on the IF outputs. The bleed sinks run at
        0.3 mA, not the plan's 0.5 mA, because at 0.25 V they set the IM3
        themselves (see the table below).
-     - Rows iip3 (met, +4.3 dBm at ff_cold to +10.1 dBm at ss_hot) and
-       iip3_mismatch (met, worst seed +4.1 dBm). Row mgtr_iip3_gain is missed
-       at 2.3 dB and pending. Split run at tt (``make split``): MGTR stage
+     - Rows iip3 (met, +2.18 dBm at ff_cold to +7.46 dBm at ff_hot) and
+       iip3_mismatch (met, worst seed +5.87 dBm). Row mgtr_iip3_gain is missed
+       at 2.35 dB and pending (F1 below). Split run at tt (``make split``,
+       schematic, first circuit): MGTR stage
        alone +10.7 dBm with the AT and +6.7 dBm without, quad with a linear
        transconductor +8.6 dBm, so the quad is now 2 dB above the MT-alone
        stage and not the plan's 10 dB.
@@ -39,7 +41,7 @@ Findings on the plan
        -8 dB at ss_hot.
      - high
      - 0.55 pF MIM from each MT gate to vss, R_t of 113 ohm to vbm.
-     - Row s11, met: -15.0 dB (ss_hot) to -20.4 dB (ff_cold).
+     - Row s11, met: -14.7 dB (ss_hot) to -26.4 dB (ff_cold).
    * - 3
      - An AT shift of ibias times R ignores the poly corner, so the AT's
        g_m'' triples at ff and IIP3 falls near -3 dBm.
@@ -48,8 +50,8 @@ Findings on the plan
        T/300.15 K) with the code string on top. The law was chosen from the
        ``make size`` table (doc/size_table.md, doc/notes/at-bias-law.md).
      - ``make size``: worst residual -6.7 dB at ff_hot under the chosen law,
-       against +1.3 dB for a fixed shift. Row iip3 at ff_cold +4.3 dBm and
-       ff_hot +6.7 dBm, met.
+       against +1.3 dB for a fixed shift. Row iip3 at ff_cold +2.18 dBm and
+       ff_hot +7.46 dBm, met.
    * - 4
      - IM3 at -30 dBm lies below the per-node solver tolerance, so a floor
        10 dB under IM3 moves IIP3 by 1 to 2 dB unseen.
@@ -58,7 +60,7 @@ Findings on the plan
        measurement gives no figure unless both IM3 products clear it by
        20 dB.
      - tests/test_iip3.py (IM3 under the floor fails, passed). Every iip3 run
-       prints both margins: 33 to 84 dB at the five corners in the CI run.
+       prints both margins: 27.6 to 57.9 dB at the five corners.
    * - 5
      - The fold-node and LO budgets did not close: a 6 mS switch at 0.5 mA is
        200 um wide, the current share falls to 0.75, and with C_c equal to
@@ -66,10 +68,11 @@ Findings on the plan
      - medium
      - Switches of 70 um at 1 mA (g_m 6.7 mS). C_c of 1 pF, 13 times the
        75 fF gate of an on switch.
-     - RF current share reaching the quad (split_share): 85 % at tt and 82 %
-       at ss_cold, above the 75 % budget. Rows conversion_gain (met, 4.8 dB
-       at ff_cold to 7.8 dB at ss_cold) and power (met, 11.2 mW). The LO
-       buffer draws 3.7 mW against its 3.5 mW budget.
+     - RF current share reaching the quad (split_share, schematic, first
+       circuit): 85 % at tt and 82 % at ss_cold, above the 75 % budget. Rows
+       conversion_gain (met, 4.68 dB at ff_cold to 7.03 dB at ss_cold) and
+       power (met, 11.64 mW). The LO buffer draws 3.43 to 3.48 mW at tt
+       against its 3.5 mW budget (review of the changed plan).
    * - 6
      - A short fold source with 1:40 mirrors gives sigma(I_sw) near 134 uA,
        so some seeds leave the switch-current window.
@@ -78,9 +81,10 @@ Findings on the plan
        replica is four MT fingers (1:2.5) and the fold replica 1:16, because
        a one-finger MT replica alone gave about 60 uA
        (doc/notes/mt-replica-matching.md).
-     - Row iip3_mismatch, met. I_sw over the eight seeds at tt: 0.95 to
-       1.02 mA, sigma 23 and 24 uA (``signoff sim ... iip3 --samples 8``).
-       The bias testbench over 100 seeds estimates 32 to 36 uA.
+     - Rows iip3_mismatch and switch_current_mismatch, met. I_sw over the
+       eight seeds at tt: 0.933 to 1.071 mA, sigma 38.5 uA
+       (``signoff sim ... iip3 --samples 8``). The bias testbench over 100
+       seeds estimates 34 and 38 uA for each side.
    * - 7
      - A model fitted to hodmix_gm alone misses the quad's distortion by 6 to
        10 dB.
@@ -93,7 +97,7 @@ Findings on the plan
      - medium
      - Separate gate returns vblp and vbln on hodmix_quad, joined in hodmix.
        The noise bench wires them to vss and vdd.
-     - Stretch row nf_dsb: 16.6 dB estimate at tt, missed (stretch).
+     - Stretch row nf_dsb: 16.8 dB estimate at tt, missed (stretch).
    * - 9
      - A failed operating point silently becomes a transient one, and the LO
        coupling starts 0.8 V off its running level.
@@ -110,18 +114,20 @@ Findings on the plan
      - medium
      - Runs start from the operating point, and the CPU time of each bench is
        recorded in the README.
-     - A two-tone run takes about 30 s of CPU at 400 ns, and the whole
-       ``signoff run`` about 15 CPU minutes (README).
+     - On the extracted core a two-tone run takes 165 to 185 s of CPU and
+       the tolerance run about 8 minutes (README).
    * - 11
      - Rows that the specification sets on the extracted core (conversion
        gain, IIP3, S11, spread) pass on the schematic core, because the
        benches include the schematic hodmix_core.
      - high
-     - Not built yet. The rule is written into the pending item drawn_core:
-       mix, iip3, s11 and spread must simulate the extracted hodmix_core once
-       it is drawn, a missing extraction must fail, and mgtr stays on the
-       schematic.
-     - signoff/pending, item drawn_core.
+     - hodmix_core is drawn (``make layout``) and listed in
+       signoff/hodmix.toml with its layout, so mix, iip3, s11, spread, noise
+       and tolerance simulate its extraction and a missing layout fails. mgtr
+       stays on the schematic.
+     - ``signoff run signoff/hodmix_core.toml``: DRC, LVS, extraction, the
+       core_transconductance row (4.80 to 5.58 mS) and the layout fault,
+       SIGNOFF PASS.
    * - 12
      - The window-difference floor cannot see an integration error that
        repeats every 100 ns. In an early tt run with ideal bias sources and
@@ -131,7 +137,8 @@ Findings on the plan
      - Bench ``tolerance`` repeats the iip3 run at half the maximum step and
        a tenth of reltol. Row iip3_solver_agreement holds the IM3 products of
        the two runs within 0.5 dB at tt and ss_cold.
-     - Row iip3_solver_agreement, met: 0.07 to 0.08 dB.
+     - Row iip3_solver_agreement, met on the extracted core: 0.048 dB (tt)
+       and 0.104 dB (ff_cold).
 
 Found in simulation
 -------------------
@@ -149,27 +156,28 @@ Found in simulation
        +0.1 dBm with an MGTR step of -0.5 dB.
      - high
      - 0.3 mA sinks, IF common mode 0.35 V (doc/notes/bleed-sink-im3.md).
-     - Row iip3, met at +6.2 dBm at tt.
+     - Row iip3, met at +6.34 dBm at tt.
    * - The bias nodes vbl, vbc, vba and ibias relaxed over 50 to 100 ns after
        the LO start, so the iip3 run gave no figure.
      - medium
-     - Lower impedance on each node, and 200 ns of settling
-       (doc/notes/bias-settling.md).
-     - Every iip3 run, floor margins of 33 dB and more.
+     - Lower impedance on each node, and 200 ns of settling, later 100 ns
+       with the faster vbc and vbl generators (doc/notes/bias-settling.md).
+     - Every iip3 run, floor margins of 27.6 dB and more at the five
+       corners.
    * - A one-finger MT replica moved I_MT on both sides at once, so I_sw
        spread with a sigma of 55 uA over the eight seeds.
      - medium
      - Four-finger replica, fold replica 1:16
-       (doc/notes/mt-replica-matching.md). The block draws 1.35 mW at tt
+       (doc/notes/mt-replica-matching.md). The block draws 1.32 mW at tt
        (doc/notes/bias-power.md).
-     - Row iip3_mismatch, met: worst seed +4.1 dBm, sigma(I_sw) 23 and
-       24 uA.
+     - Row iip3_mismatch, met: worst seed +5.87 dBm, sigma(I_sw) 38.5 uA.
    * - The fold cascode leaves saturation at ss_hot, where vbc bottoms out
        near 0.12 V and the fold node runs at 0.93 V.
      - medium
-     - Not fixed yet. A project row now measures the margin.
-     - Row fold_cascode_margin, missed and pending: -0.18 V at ss_hot and
-       0.05 V at ff_hot against 0.15 V.
+     - New vbc and vbl generators and a 140 um cascode (F3 below). A project
+       row measures the margin.
+     - Row fold_cascode_margin, met at four corners (0.174 V and more) and
+       missed at ss_hot (-0.108 V), pending.
    * - ngspice without HSPICE compatibility models a 10-finger device as one
        wide device, 17 % off in current, so block decks run by hand disagreed
        with signoff.
@@ -211,8 +219,8 @@ hodmix_lobuf. The mgtr and split benches run on the schematic.
        optimum, and ``make size`` confirms its pick with a two-tone of the
        stage. Attempts 5 (1.5 mA a side) and 6 (switches in triode) were run
        and not kept (doc/notes/mgtr-step.md).
-     - Row mgtr_iip3_gain, missed and pending: +6.37 against +4.04 dBm,
-       2.33 dB (mgtr bench, schematic, tt). ``make split`` holds the split
+     - Row mgtr_iip3_gain, missed and pending: +6.40 against +4.05 dBm,
+       2.35 dB (mgtr bench, schematic, tt). ``make split`` holds the split
        runs. Attempt 5 reached 3.5 dB at 13.2 mW, over the 12 mW limit.
    * - F2
      - The MT replica was one 2 um finger, so I_sw spread with a sigma of
@@ -244,7 +252,8 @@ hodmix_lobuf. The mgtr and split benches run on the schematic.
      - low
      - None needed. A copy of the mix bench that also reads a window at 200
        to 250 ns (``make window``) shows that the figures do not move.
-     - ``make window`` at tt and ss_hot (doc/notes/bias-settling.md).
+     - ``make window`` at tt and ss_hot: gain, power and margin move by at
+       most 0.013 dB, 2 uW and 0.7 mV (doc/notes/bias-settling.md).
    * - F5
      - The switch gates reached 2.0 V at the LO start at tt.
      - low
@@ -257,3 +266,121 @@ hodmix_lobuf. The mgtr and split benches run on the schematic.
        V_GD 1.981 V, 1 mV of LO ringing beyond the rails. The switch gates'
        V_GB reaches 3.14 V at the start with the channel inverted, argued in
        the note and not simulated.
+
+Review of the changed bias and LO plan
+--------------------------------------
+
+The new vbc and vbl generators, the LO buffer's neutralisation and smaller
+stage 2, and the 140 um fold cascode changed the architecture, so the changed
+plan was reviewed again by a reviewer who had not made it. Its runs were
+``signoff sim`` in a scratch copy of the project with decks of its own (the
+mix bench with extra probes, a DC sweep of the bias into the core, the LO
+buffer against other LO sources, and a start-up from zero). Rows R1 to R9 are
+its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by, and result
+   * - R1
+     - The cascode margin is still negative at ss_hot (-0.108 V, fold source
+       0.008 V above V_dsat at the worst instant, on switch 0.22 V into
+       triode) and at ff transistors with res high, 1.62 V and 125 C
+       (-0.049 V).
+     - high
+     - None in the bias block, because both stacked pfets already sit at
+       their saturation edge there (doc/notes/fold-cascode-headroom.md).
+     - Row fold_cascode_margin, pending with these figures.
+       doc/crossings.md: -0.055 V at ff, 1.62 V and 125 C.
+   * - R2
+     - At ff_hot the margin falls from 0.174 V to 0.123 V when ibias rises
+       by 10 %, so the row fails at about +4.7 %. Power at tt rises
+       0.077 mW per % of ibias and fails at about +4.7 % as well. The vbc
+       diode at 7 times the cascode's density follows ibias more steeply than
+       the cascode does.
+     - medium
+     - None in the circuit. The ibias port is specified as an exact 20 uA
+       PTAT reference and every bench drives it so. The sensitivities are
+       for the datasheet, as a requirement on the reference's accuracy.
+     - The reviewer's scratch runs (mix with ibias 1.0 and 1.1 times, DC
+       sweep at 0.8, 1.0 and 1.2 times). No project row.
+   * - R3
+     - At ss, 1.62 V and 125 C the ratio-4 vbc sink sits at a V_DS of
+       0.171 V against its V_dsat of 0.22 V and carries 89.7 uA instead of
+       106 uA, so the sink's triode resistance and not the diode sets vbc.
+     - medium
+     - None. It happens at the corner where the row is out of reach for the
+       stack's headroom (R1). A sink with a lower V_dsat needs a wider
+       reference mirror family, which slows the ibias node.
+     - The reviewer's DC sweep of the bias into the core. Row
+       fold_cascode_margin, pending.
+   * - R4
+     - The LO buffer's stage-2 outputs overshoot the rails, so V_DS and V_DB
+       of the stage-2 nfets reach 2.055 V at the LO start and 2.016 V in
+       steady state at ff_cold and 1.98 V. The stress post read only the
+       gate pairs.
+     - medium
+     - The stress post now reads V_DS, V_DB and V_SB as well. The overshoot
+       is the Miller kick of the stage-2 input edge and was not fixed,
+       because a smaller kick costs edge rate and power
+       (doc/notes/device-voltages.md).
+     - ``make stress CORNER=ff_cold TEMP=-40 VDD=1.98``: V_DS at most
+       2.055 V at the start and 2.016 V in steady state on the stage-2
+       devices, at most 1.980 V on every other MOS. tests/test_stress.py
+       checks the new pairs.
+   * - R5
+     - The neutralisation holds only for the specified LO drive. At ff_cold
+       with lon 10 ps late, mid_p reaches 2.013 V; with a 300 ohm source the
+       stage-1 gate reaches 2.001 V and the pin 2.029 V. A 10 ps skew also
+       leaves both switch gates above vbl for about 21 ps per crossing.
+     - low
+     - None. The LO drive is specified as complementary 50 ohm sources with
+       40 ps edges. The datasheet will give the skew and source impedance
+       under which the 1.98 V rating holds.
+     - The reviewer's LO buffer deck. The effect of skew on the cascode
+       margin was not run.
+   * - R6
+     - With the neutralisation caps the lop pin shows a negative real input
+       impedance at 2.44 GHz: -52 to -240 ohm at ff_cold and -122 to
+       -350 ohm at tt, in series with about -j2 kohm, against +110 to
+       +204 ohm without the caps. Into 50 ohm the reflection stays at 1.001
+       to 1.010.
+     - low
+     - None. The datasheet will require an LO source of 50 ohm or less.
+       Stability with a divider of higher output impedance was not run.
+     - The reviewer's LO buffer deck.
+   * - R7
+     - signoff/pending, the README and doc/notes/fold-cascode-headroom.md
+       held figures of earlier circuits (margin, sigma(I_sw), power,
+       cascode width, replica ratio, fold node level).
+     - low
+     - Refreshed from the runs of this circuit.
+     - The files named.
+   * - R8
+     - The tolerance bench checked the solver settings on the schematic,
+       while the iip3 row runs on the extracted core.
+     - low
+     - The tolerance bench now runs on the extracted core.
+     - Row iip3_solver_agreement, met on the extracted core: 0.048 dB at tt
+       and 0.104 dB at ff_cold, 474 and 503 CPU s.
+   * - R9
+     - The 0.9/0.15 vbc diode gives a sigma of 12.7 mV on vbc and 10 mV on
+       the static cascode margin over 100 seeds, and the ff_hot margin clears
+       its limit by 24 mV, or 2.4 sigma. The margin row runs without
+       mismatch.
+     - low
+     - None. The fold replica's cascode sees the same vbc, so I_sw does not
+       follow it (doc/notes/mt-replica-matching.md).
+     - bias_block over 100 seeds at tt (``signoff sim ... --samples 100``).
+
+The reviewer also worked cases that held: the bias block has no loop and
+every node comes up from zero within 2 us at ss, -40 and 125 C with no second
+state; vbl stays within 0.307 to 0.441 V over process and the res corners at
+1.8 V and 27 C; the neutralisation costs 0.11 mW and leaves the duty cycle
+within 0.25 % of 50 %; and the switch gate's V_GB of 3.14 V meets no junction,
+because the gate node is a MIM plate and a poly resistor.

@@ -1,4 +1,4 @@
-"""Largest gate-source, gate-drain and gate-bulk voltages of every MOS in a transient."""
+"""Largest voltage across every terminal pair of every MOS in a transient."""
 
 import argparse
 import os
@@ -14,6 +14,7 @@ class StressError(Exception):
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$", re.I)
 GROUND = {"0", "gnd"}
+PAIRS = ("gs", "gd", "gb", "ds", "db", "sb")
 
 
 def read_netlist(paths):
@@ -115,7 +116,7 @@ def read_raw(path):
 
 
 def stress(devices, time, voltages, windows):
-    """Per device and window, the largest magnitude of V_GS, V_GD and V_GB."""
+    """Per device and window, the largest magnitude across each terminal pair."""
     zero = np.zeros_like(time)
     rows = []
     for path, kind, nets in devices:
@@ -132,8 +133,8 @@ def stress(devices, time, voltages, windows):
             inside = (time >= start) & (time <= stop)
             if not np.any(inside):
                 raise StressError(f"window {label} holds no point")
-            for pair, other in (("gs", "s"), ("gd", "d"), ("gb", "b")):
-                row[f"{pair}_{label}"] = float(np.max(np.abs(waves["g"][inside] - waves[other][inside])))
+            for pair in PAIRS:
+                row[f"{pair}_{label}"] = float(np.max(np.abs(waves[pair[0]][inside] - waves[pair[1]][inside])))
         rows.append(row)
     return rows
 
@@ -157,7 +158,7 @@ def main(argv=None):
         print(f"stress: no figure: {error}", file=sys.stderr)
         return 2
 
-    keys = [f"{pair}_{label}" for label in ("start", "steady") for pair in ("gs", "gd", "gb")]
+    keys = [f"{pair}_{label}" for label in ("start", "steady") for pair in PAIRS]
     with open(os.path.join(args.dir, args.table), "w") as handle:
         handle.write("| Device | Type | " + " | ".join(keys) + " |\n")
         handle.write("|---" * (len(keys) + 2) + "|\n")

@@ -63,6 +63,12 @@ def test_known_peak():
     # pfet: source and bulk at vdd, so the gate at 0.5 V is 1.3 V below them
     assert rows["xdut.xp"]["gs_steady"] == pytest.approx(1.3, abs=1e-9)
     assert rows["xdut.xp"]["gb_start"] == pytest.approx(1.3, abs=1e-9)
+    # channel and junctions: nfet drain 1.0 V over source and bulk, pfet drain 0.8 V under them
+    assert rows["xdut.xn"]["ds_steady"] == pytest.approx(1.0, abs=1e-9)
+    assert rows["xdut.xn"]["db_steady"] == pytest.approx(1.0, abs=1e-9)
+    assert rows["xdut.xn"]["sb_steady"] == pytest.approx(0.0, abs=1e-9)
+    assert rows["xdut.xp"]["ds_steady"] == pytest.approx(0.8, abs=1e-9)
+    assert rows["xdut.xp"]["db_steady"] == pytest.approx(0.8, abs=1e-9)
 
 
 def test_worst_in_both_orders(capsys):

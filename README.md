@@ -9,9 +9,9 @@ a PMOS switching quad, so no branch stacks more than one device under its
 load. The target is an IIP3 of at least -2 dBm at every corner from -40 to
 125 C with no trim, from a 1.62 to 1.98 V supply.
 
-This is the first circuit on transistors. The core (transconductor, fold
-sources and quad) is drawn; load, bias and LO buffer are schematics, and the
-whole-mixer benches still simulate the core's schematic.
+The core (transconductor, fold sources and quad) is drawn and extracted, and
+the whole-mixer benches simulate its extraction. Load, bias and LO buffer are
+schematics.
 
 ```
             testbench                               hodmix
@@ -27,11 +27,11 @@ whole-mixer benches still simulate the core's schematic.
 | Cell | Contents |
 |---|---|
 | hodmix_gm | MT 20/0.15 and AT 46/0.15 per side, DC block, 0.55 pF shunt MIM, 113 ohm termination to vbm, AT gate coupled from the MT gate and biased from vba |
-| hodmix_fold | PMOS fold source 320/0.5 under a 100/0.15 cascode, 1.85 mA per side at 27 C |
+| hodmix_fold | PMOS fold source 320/0.5 under a 140/0.15 cascode, 1.85 mA per side at 27 C |
 | hodmix_quad | four PMOS switches 70/0.15, 1 pF LO coupling, 3 kohm gate returns to vblp and vbln |
 | hodmix_load | 500 ohm res_high_po and 0.3 pF MIM on each IF output, 0.3 mA NMOS bleed sink |
-| hodmix_bias | MT, AT, fold and bleed replicas fed from ibias, 3-bit shift string, aux_en switch, switch-gate bias vbl |
-| hodmix_lobuf | two identical two-stage inverter chains |
+| hodmix_bias | MT, AT, fold and bleed replicas fed from ibias, 3-bit shift string, aux_en switch, fold cascode bias vbc from one pfet diode, switch-gate bias vbl from a switch replica under a PTAT drop |
+| hodmix_lobuf | two identical two-stage inverter chains, 270 ohm gate resistors, cross-coupled neutralisation MIMs |
 | hodmix_core, hodmix | wiring only |
 
 ## Ports of hodmix
@@ -48,33 +48,38 @@ whole-mixer benches still simulate the core's schematic.
 
 ## Results
 
-All figures come from `signoff run signoff/hodmix.toml` on the schematic
-netlists with the kit's transistor models, shift code 100 and aux_en high.
-Conversion gain is the differential IF amplitude at 20 MHz over the available
-source voltage, into 2 pF on each output. The specification sets gain, IIP3,
-S11 and spread on the extracted core, which does not exist yet, so those
-figures are schematic figures only.
+Each figure is from one `signoff sim` run of the named bench at each corner
+the row names, on the circuit of this checkout, with shift code 100 and
+aux_en high. "Extracted" means the whole mixer with the extracted hodmix_core
+(capacitance only) and the schematics of hodmix_load, hodmix_bias and
+hodmix_lobuf; signoff labels such runs "on the schematic" because those three
+blocks are not drawn. Conversion gain is the differential IF amplitude at
+20 MHz over the available source voltage, into 2 pF on each output.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| Conversion gain, typical | >= 3 dB | 7.0 dB | tt | met |
-| Conversion gain | >= 3 dB | 4.8 to 7.8 dB | worst ff_cold | met |
-| IIP3 | >= -2 dBm | +4.3 to +10.1 dBm | worst ff_cold | met |
-| IIP3, eight mismatch seeds | >= -2 dBm | +4.1 to +6.6 dBm | tt | met |
-| MGTR step (AT biased against AT gates at vss) | >= 6 dB | 2.3 dB | tt | missed, pending |
-| S11, 2.40 to 2.48 GHz | <= -8 dB | -15.0 to -20.5 dB | worst ss_hot | met |
-| Gain spread over supply and temperature | <= 3 dB | 0.8 to 1.9 dB | worst ff_cold | met |
-| Power, LO buffer and bias included | <= 12 mW | 11.2 mW | tt | met |
-| IIP3, stretch | >= +5 dBm | +4.3 dBm | ff_cold | missed (stretch) |
-| DSB noise figure, an estimate from .noise with the switches static | <= 14 dB | 16.4 dB | tt | missed (stretch) |
-| Model IIP3 against transistors | <= 1.5 dB | no model yet | tt | pending |
-| Fold cascode margin, a project row | >= 0.15 V | -0.18 V | ss_hot | missed, pending |
-| Solver agreement of the IM3 products, a project row | <= 0.5 dB | 0.08 dB | tt, ss_cold | met |
+| Row | Limit | Figure | Worst corner | Netlist, bench | Status |
+|---|---|---|---|---|---|
+| Conversion gain, typical | >= 3 dB | 6.30 dB | tt | extracted, mix | met |
+| Conversion gain | >= 3 dB | 4.68 to 7.03 dB | ff_cold | extracted, mix | met |
+| IIP3 | >= -2 dBm | +2.18 to +7.46 dBm | ff_cold | extracted, iip3 | met |
+| IIP3, eight mismatch seeds | >= -2 dBm | +5.87 to +6.97 dBm | tt | extracted, iip3 | met |
+| MGTR step (AT biased against AT gates at vss) | >= 6 dB | 2.35 dB (+6.40 against +4.05 dBm) | tt | schematic, mgtr | missed, pending |
+| S11, 2.40 to 2.48 GHz | <= -8 dB | -14.7 to -26.4 dB | ss_hot | extracted, s11 | met |
+| Gain spread over supply and temperature | <= 3 dB | 0.75 to 2.50 dB | ss_hot | extracted, spread | met |
+| Power, LO buffer and bias included | <= 12 mW | 11.64 mW | tt | extracted, mix | met |
+| IIP3, stretch | >= +5 dBm | +2.18 dBm | ff_cold | extracted, iip3 | missed (stretch) |
+| DSB noise figure, an estimate from .noise with the switches static | <= 14 dB | 16.8 dB | tt | extracted, noise | missed (stretch) |
+| Model IIP3 against transistors | <= 1.5 dB | no model yet | tt | | pending |
+| Fold cascode margin, a project row | >= 0.15 V | -0.108 V (0.174 to 0.558 V elsewhere) | ss_hot | extracted, mix | missed, pending |
+| Switch-current sigma over the eight seeds, a project row | <= 40 uA | 38.5 uA | tt | extracted, iip3 | met |
+| Solver agreement of the IM3 products, a project row | <= 0.5 dB | 0.048 (tt) and 0.104 dB (ff_cold) | tt, ff_cold | extracted, tolerance | met |
+| Core transconductance, LO held, a row of hodmix_core | >= 4.5 mS | 4.80 to 5.58 mS | ss_cold | extracted core, core_gm | met |
 
-Open items, with their reasons and best figures, are listed in
-`signoff/pending`. The design review and its coverage are in
-`doc/design_review.rst`, and design failures met on the way are in
-`doc/notes/`.
+The whole-mixer figures above are from single bench runs. CI runs them all
+again through `signoff run signoff/hodmix.toml`. Crossings outside the CI
+corners are in `doc/crossings.md` (`make crossings`). Open items, with their
+reasons and best figures, are listed in `signoff/pending`. The design reviews
+and their coverage are in `doc/design_review.rst`, and design failures met on
+the way are in `doc/notes/`.
 
 ## Getting started
 
@@ -91,8 +96,12 @@ The tests, which CI runs:
 then `signoff run` on each configuration in `signoff/`. Other targets are
 `make size F=2.44e9` (AT width and bias from ngspice sweeps, checked at tt by
 a two-tone transient of the stage, written to `build/size/`; 253 s of CPU, of
-which the two-tone check took 20 s), `make iip3 CORNER=ff` and `make split`
-(IIP3 of the MGTR stage and of the quad apart, and the RF current share).
+which the two-tone check took 20 s), `make iip3 CORNER=ff`, `make split`
+(IIP3 of the MGTR stage and of the quad apart, the stage against its drain
+termination, the switches alone, and the RF current share), `make stress`
+(largest voltage across every terminal pair of every MOS), `make window` (the
+mix figures against a settled window) and `make crossings` (the crossings
+outside CI, written to `doc/crossings.md`; about 8.5 CPU minutes).
 `doc/size_table.md` is the committed copy of `build/size/size_table.md`.
 
 ## Core layout
@@ -113,9 +122,10 @@ interdigitated diffusion under the cascodes.
 `signoff run signoff/hodmix_core.toml` checks DRC, LVS and extraction, and the
 row core_transconductance: the differential RF-to-IF transconductance at
 2.44 GHz with the LO held (`benches/core_gm.sp`), at least 4.5 mS at tt,
-ss_cold and ff_hot. It took 16 s of wall time on two cores. The drawn core
-measures 4.77 to 5.56 mS against 5.29 to 5.78 mS for its schematic, and it
-covers 17,087 um2.
+ss_cold and ff_hot, and a planted layout fault (an AT finger moved to the
+other side, `tests/faults/at_unit_wrong_side.patch`) that LVS must catch. It
+took 13 s of wall time. The drawn core measures 4.80 to 5.58 mS, carries
+1.7 pF of extracted wiring capacitance and covers 17,087 um2.
 
 ![hodmix_core layout](doc/hodmix_core.png)
 
@@ -133,20 +143,18 @@ packages (and ngspice from Debian if it is missing) and runs `make test`.
 
 ## Run time
 
-One `signoff run signoff/hodmix.toml -j 3` took 5.3 minutes of wall time and
-14.3 CPU minutes. CPU time of one run of each bench at
-tt, measured with `signoff sim`:
+CPU time of one run of each bench at tt, measured with `signoff sim` on this
+machine while other runs shared its cores:
 
-| Bench | What it runs | CPU time |
-|---|---|---|
-| mix | 70 ns transient, one tone | 9 s |
-| iip3 | 400 ns two-tone transient | 35 s |
-| mgtr | two 400 ns two-tone transients | 66 s |
-| s11 | .ac, 17 points | 1.5 s |
-| spread | four 70 ns transients | 24 s |
-| noise | two .noise and two .ac points | 1.9 s |
-| tolerance | 400 ns two-tone at the bench's settings and at half step, reltol 1e-5 | 110 s |
+| Bench | Netlist | What it runs | CPU time |
+|---|---|---|---|
+| mix | extracted | 70 ns transient, one tone | 41 s |
+| iip3 | extracted | 300 ns two-tone transient | 165 to 185 s |
+| s11 | extracted | .ac, 17 points | 3 s |
+| spread | extracted | four 70 ns transients | 135 to 142 s |
+| noise | extracted | two .noise and two .ac points | 4 s |
+| tolerance | extracted | the iip3 run, then at half the step and a tenth of reltol | 474 s |
+| mgtr | schematic | two 300 ns two-tone transients | 67 s |
 
 A whole `signoff run` holds 5 mix, 13 iip3 (eight of them mismatch seeds),
-1 mgtr, 5 s11, 3 spread, 1 noise and 2 tolerance runs. The CI run on a clean
-clone, pytest included, took 3.1 minutes of wall time (14.3 CPU minutes).
+1 mgtr, 5 s11, 3 spread, 1 noise and 2 tolerance runs.

@@ -32,20 +32,29 @@ The AT feed and the fold replica were later cut to 25 and 116 uA, and the MT
 replica grew to 334 uA. Their time constants and the settle figures that
 followed are in bias-power.md.
 
+## 100 ns of settling
+
+The vbc and vbl generators of fold-cascode-headroom.md give those nodes
+lower impedance, so the two-tone benches now settle for 100 ns and take their
+windows at 100 and 200 ns. On the extracted core the iip3 bench then passes its
+own settle and floor checks at every corner, with floor margins of 27.6 dB
+(ss_hot) to 57.9 dB (ff_cold), and takes 165 to 185 s of CPU a run
+(`signoff sim`, one run at each corner).
+
 ## The mix window
 
 The mix bench reads gain, power and the fold cascode margin in a 50 ns window
-from 20 ns, while vbc still moves for about 25 ns at tt. One 270 ns transient
-at each corner, on the extracted core with `signoff sim`, gave the figures of
-the bench's window and of a window at 200 ns, after the settling that the
-two-tone benches check:
+from 20 ns, while vbc still moves for about 25 ns at tt. `make window` runs a
+copy of the bench to 250 ns (`benches/mix_window.sp`, extracted core,
+`signoff sim`) and reads the same figures in the bench's window and in one at
+200 to 250 ns, after the settling that the two-tone benches check:
 
 | Corner | Window | cg_db | power_mw | cascode_margin_v |
 |---|---|---|---|---|
-| tt | 20 to 70 ns | 6.4333 | 11.7394 | 0.16504 |
-| tt | 200 to 250 ns | 6.4365 | 11.7383 | 0.16472 |
-| ss_hot | 20 to 70 ns | 6.3787 | 12.1287 | -0.18863 |
-| ss_hot | 200 to 250 ns | 6.3764 | 12.1262 | -0.18827 |
+| tt | 20 to 70 ns | 6.2979 | 11.640 | 0.23779 |
+| tt | 200 to 250 ns | 6.3013 | 11.639 | 0.23772 |
+| ss_hot | 20 to 70 ns | 4.8194 | 12.319 | -0.10811 |
+| ss_hot | 200 to 250 ns | 4.8072 | 12.317 | -0.10741 |
 
-No figure moves by more than 0.004 dB, 3 uW or 0.4 mV, so the bench keeps its
+No figure moves by more than 0.013 dB, 2 uW or 0.7 mV, so the bench keeps its
 70 ns run, about a quarter of the CPU time of a run that waits 200 ns.

@@ -2,8 +2,8 @@
 
 The stress bench (`benches/stress.sp`, post `hodmix/stress.py`) starts the LO
 from the operating point and runs 40 ns. The post reads every MOS of the
-netlist and reports its largest V_GS, V_GD and V_GB over the first 10 ns (the
-start) and over the last 10 ns (steady state), by magnitude. Run:
+netlist and reports its largest V_GS, V_GD, V_GB, V_DS, V_DB and V_SB over the
+first 10 ns (the start) and over the last 10 ns (steady state), by magnitude. Run:
 `make stress CORNER=ff_cold TEMP=-40 VDD=1.98`, the highest supply and the
 fastest devices, on the extracted hodmix_core and the schematics of the other
 blocks. The full table is `build/stress/spec/stress/ff_cold/stress.md`.
@@ -64,5 +64,29 @@ physics and not simulated: the kit's models give no oxide field. Tying the
 switch bulks to their sources would remove V_GB but cost gain (scratch run:
 2.8 to 3.7 dB at ff_cold), so it was not done.
 
-The bench does not report V_DS or junction voltages, and runs no other
-corner or supply in CI.
+## LO buffer outputs: V_DS beyond the rails
+
+The stage-2 outputs lo_p and lo_n overshoot the rails at each edge. When mid_p
+rises, its edge reaches lo_p through the gate-drain capacitance of both
+stage-2 devices before the nfet has pulled lo_p down, so lo_p rises above vdd
+for a few ps, and a falling mid_p pushes it under vss in the same way. The
+same run at ff_cold, 1.98 V and -40 C gives:
+
+| Devices | V_DS start | V_DB start | V_DS steady | V_DB steady |
+|---|---|---|---|---|
+| xn2_n | 2.055 | 2.055 | 2.016 | 2.016 |
+| xn2_p | 2.014 | 2.014 | 2.016 | 2.016 |
+| xp2_p | 2.008 | 2.008 | 1.991 | 1.991 |
+| xp2_n | 1.990 | 1.990 | 1.991 | 1.991 |
+| every other MOS, largest | 1.980 | 1.980 | 1.980 | 1.980 |
+
+So the drain of the off nfet sees up to 36 mV over the supply in steady state
+and 75 mV during the first LO periods, when the coupling caps are still
+charging. This overshoot is the Miller kick of any inverter output into a
+light load, and the drain junction of the on pfet is forward biased by those
+36 to 75 mV only, far below conduction. It was not fixed: a smaller kick needs
+a slower mid edge or more load on lo_p, and both cost the edge rate and power
+that the quad's IIP3 and the power row need. It is listed against the
+1.98 V rating in doc/design_review.rst.
+
+The bench runs no other corner or supply in CI.

@@ -28,11 +28,11 @@ Two generators put the fold node and the cascode in each other's way.
 - vbl is now (vdd - I R_top - V_SG) R_load / (R_load + R_top), with I from a
   PTAT sink of ratio 3. The PTAT drop on R_top cancels most of the replica's
   temperature slope, so vbl is nearly flat in temperature and the fold node
-  sits at 0.78 to 0.81 V at every corner.
+  sits at 0.83 to 0.88 V (mean over the mix window) at every corner.
 - The fold cascodes grew from 100 to 140 um (14 fingers of 10 um), which
   brings their V_dsat from 0.37 to 0.33 V at ff_hot and leaves vbc at 0.17 to
-  0.18 V at ss instead of 0.12 V. The replica cascode in hodmix_bias follows at 1/8
-  (17.5 um), and `layout/hodmix_core.tcl` has `cas_w 140` and `cas_nf 14`.
+  0.18 V at ss instead of 0.12 V. The replica cascode in hodmix_bias follows at 1/16
+  (8.75 um), and `layout/hodmix_core.tcl` has `cas_w 140` and `cas_nf 14`.
 
 The new vbc node sees 5.0 kohm at tt and the new vbl node 3.0 kohm, against
 7.9 and 4.9 kohm before (.ac of the bias block into its loads at 1 kHz). In a

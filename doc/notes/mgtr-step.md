@@ -88,7 +88,7 @@ in phase.
 
 | Attempt | Change | AT on (dBm) | AT off (dBm) | Step (dB) | Kept |
 |---|---|---|---|---|---|
-| 4 | AT replica resized so that code 100 sits at the stage's two-tone optimum (vba 0.608 V at tt) | +6.37 | +4.04 | +2.33 | yes |
+| 4 | AT replica resized so that code 100 sits at the stage's two-tone optimum (vba 0.608 V at tt) | +6.40 | +4.05 | +2.35 | yes |
 | 5 | I_sw 1.5 mA a side: fold source 403 um, cascode 126 um, bleed sinks 120 um at 0.6 mA, IF common mode 0.45 V | +8.20 (+8.71 at vba 0.625 to 0.645 V) | +4.68 | +3.5 (+4.0) | no, 13.2 mW |
 | 6 | switches in triode (vbl at vss) | +6.05 | +5.14 | +0.9 | no, gain 3.4 dB at tt, 0.98 dB at ff_cold |
 
@@ -125,4 +125,4 @@ in situ. The quad's IM3 follows (i_RF / I_sw) squared, so that needs close to
 capacitance on the fold node, which is what the switches' IM3 depends on.
 Less RF current a switch at the same gain needs a larger load, which the
 IF common mode and the 1.62 V supply do not allow. The row therefore stays
-pending with its best figure of 2.33 dB.
+pending with its best figure of 2.35 dB.
