@@ -12,7 +12,7 @@ corners = $(if $(filter tt ss ff,$(1)),$(shell sed -n 's/^name = "\($(1)[a-z_]*\
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := signoff/hodmix_core.toml
 
-.PHONY: size sim iip3 split stress crossings window test layout extract lvs layout-png
+.PHONY: size sim iip3 split stress crossings window test model sweep layout extract lvs layout-png
 
 size:
 	python3 -m hodmix.size --freq $(F) --out build/size
@@ -30,7 +30,7 @@ iip3: layout
 	  signoff sim $(CONFIG) iip3 --corner $$corner --samples 0 --out build/iip3_$$corner || status=1; \
 	done; exit $$status
 
-test: layout
+test: layout model
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -60,6 +60,21 @@ window: layout
 	for corner in tt ss_hot; do \
 	  signoff sim signoff/crossings/hodmix_crossings.toml mix_window --corner $$corner --samples 0 \
 	    --out build/window_$$corner || exit 1; \
+	done
+
+# Verilog-A model, compiled from source; its fit is the model bench
+model:
+	mkdir -p build
+	openvaf model/hodmix.va -o build/hodmix.osdi
+
+# model power sweeps at tt and at ff_cold, the corner of lowest IIP3 in the
+# recorded signoff run, from a fresh fit at each
+SWEEP_CORNERS := tt ff_cold
+sweep: layout model
+	for corner in $(SWEEP_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model_$$corner || exit 1; \
+	  python3 -m hodmix.sweep build/model_$$corner/spec/model/$$corner/params.json --corner $$corner \
+	    --out doc/data --work build/sweep || exit 1; \
 	done
 
 # drawn core: GDS in build/gds, extraction (capacitance only) in build/extracted
