@@ -12,7 +12,8 @@ corners = $(if $(filter tt ss ff,$(1)),$(shell sed -n 's/^name = "\($(1)[a-z_]*\
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := signoff/hodmix_core.toml
 
-.PHONY: size sim iip3 split stress crossings window test layout extract lvs layout-png
+.PHONY: size sim iip3 split stress crossings window test layout extract lvs layout-png \
+	curves curve-iip3 curve-gain curve-s11
 
 size:
 	python3 -m hodmix.size --freq $(F) --out build/size
@@ -77,3 +78,10 @@ lvs: layout
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} doc/layout_png.py build/gds/hodmix_core.gds doc/hodmix_core.png
+
+# datasheet curves, outside CI, each into a CSV of doc/data (three runs at a time)
+CURVES_OUT ?= build/curves
+curves: curve-iip3 curve-gain curve-s11
+
+curve-iip3 curve-gain curve-s11: curve-%: layout
+	python3 -m hodmix.curves $* --jobs 3 --out $(CURVES_OUT)

@@ -13,10 +13,11 @@ rlon losrcn lon 50
 vdd vdd 0 {vdd}
 bref vdd ibias i=20u*(temper+273.15)/300.15
 
-* shift code 100, auxiliary transistors on unless aux=0
-vshift2 shift2 0 {vdd}
-vshift1 shift1 0 0
-vshift0 shift0 0 0
+* shift code, 4 (100) unless given, auxiliary transistors on unless aux=0
+.param shift_code=4
+vshift2 shift2 0 {vdd*floor(shift_code/4)}
+vshift1 shift1 0 {vdd*(floor(shift_code/2)-2*floor(shift_code/4))}
+vshift0 shift0 0 {vdd*(shift_code-2*floor(shift_code/2))}
 vaux aux_en 0 {vdd*aux}
 
 * next stage, 2 pF on each IF output
