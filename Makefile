@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE := signoff/hodmix_core.toml
 
 .PHONY: size sim iip3 split stress crossings window test layout extract lvs layout-png \
-	curves curve-iip3 curve-gain curve-s11
+	curves curve-iip3 curve-gain curve-s11 record
 
 size:
 	python3 -m hodmix.size --freq $(F) --out build/size
@@ -85,3 +85,10 @@ curves: curve-iip3 curve-gain curve-s11
 
 curve-iip3 curve-gain curve-s11: curve-%: layout
 	python3 -m hodmix.curves $* --jobs 3 --out $(CURVES_OUT)
+
+# copy of a whole signoff run's table for the datasheet, with its commit, date and command
+RUN ?= build/signoff/hodmix
+COMMIT ?= $(shell git rev-parse --short HEAD)
+record:
+	python3 -m hodmix.record --run $(RUN) --commit $(COMMIT) --out doc/data/signoff \
+	  $(if $(DATE),--date "$(DATE)") $(if $(COMMAND),--command "$(COMMAND)")
