@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE := signoff/hodmix_core.toml
 
 .PHONY: size sim iip3 split stress crossings window test layout extract lvs layout-png \
-	curves curve-iip3 curve-gain curve-s11 record
+	curves curve-iip3 curve-gain curve-s11 record datasheet
 
 size:
 	python3 -m hodmix.size --freq $(F) --out build/size
@@ -92,3 +92,7 @@ COMMIT ?= $(shell git rev-parse --short HEAD)
 record:
 	python3 -m hodmix.record --run $(RUN) --commit $(COMMIT) --out doc/data/signoff \
 	  $(if $(DATE),--date "$(DATE)") $(if $(COMMAND),--command "$(COMMAND)")
+
+# datasheet from the recorded run, the curves and the model's power sweep; fails if any is missing
+datasheet:
+	python3 -m hodmix.datasheet --out doc/datasheet.md

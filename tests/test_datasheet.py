@@ -1,0 +1,154 @@
+"""Tests of the datasheet generator on small recorded runs and curve files."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from hodmix.datasheet import DatasheetError, generate, main, pick_worst, read_model_sweep, read_iip3_code, read_rows
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "datasheet"
+CONFIG = CASES / "config.toml"
+LINE = "Recorded by make record from signoff run signoff/test.toml, commit 1234567, run on 2026-01-02."
+
+
+def rows_of(table=CASES / "table.md", values=CASES / "values.csv", pending=("test:spec:step",)):
+    return read_rows(table, values, CONFIG, ROOT, set(pending))
+
+
+def write_values(folder, lines):
+    path = folder / "values.csv"
+    path.write_text(f"# {LINE}\nrow,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return path
+
+
+def write_table(folder, gain_row):
+    text = (CASES / "table.md").read_text().splitlines()
+    text[4] = gain_row
+    path = folder / "table.md"
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+# known answer
+
+def test_known_rows():
+    run, rows = rows_of()
+    assert run["commit"] == "1234567" and run["date"] == "2026-01-02"
+    gain, step, model, area = rows
+    assert (gain.worst, gain.where, gain.status, gain.netlist) == (4.5, "ss_hot", "met", "extracted core")
+    assert dict(gain.values) == {"tt": 6, "ss_cold": 7, "ss_hot": 4.5, "ff_cold": 5, "ff_hot": 5.5}
+    assert (step.worst, step.netlist, step.status) == (2.5, "schematic", "missed, open in signoff/pending")
+    assert (model.worst, model.status, model.values) == (None, "not measured", [])
+    assert (area.worst, area.netlist, area.status) == (1000, "layout", "reported")
+
+
+def test_code_curve_reads_every_code():
+    source, active, grounded = read_iip3_code(CASES / "iip3_code.csv")
+    assert [row["code"] for row in active] == ["000", "001", "010", "011", "100", "101", "110", "111"]
+    assert max(active, key=lambda row: row["iip3_dbm"])["code"] == "101"
+    assert (grounded["code"], grounded["iip3_dbm"]) == ("100", 3.0)
+    assert source["netlist"].startswith("whole mixer, extracted hodmix_core")
+
+
+def test_whole_datasheet(tmp_path):
+    data = tmp_path / "data"
+    shutil.copytree(CASES, data)
+    out = tmp_path / "doc" / "datasheet.md"
+    picture = tmp_path / "doc" / "hodmix_core.png"
+    picture.parent.mkdir()
+    picture.write_bytes((ROOT / "doc" / "hodmix_core.png").read_bytes())
+    paths = {"out": out, "signoff": ROOT / "doc" / "data" / "signoff", "data": data,
+             "config": ROOT / "signoff" / "hodmix.toml", "pending": ROOT / "signoff" / "pending",
+             "readme": ROOT / "README.md", "layout": picture, "layout_script": tmp_path / "none.tcl", "root": ROOT}
+    generate(paths)
+    text = out.read_text()
+    assert "| `iip3` | at least -2 dBm | +6.34 | +4.05 | +4.31 | +2.18 | +7.46 | +2.18 dBm (ff_cold) | iip3 " \
+           "| extracted core | met |" in text
+    assert "| `mgtr_iip3_gain` | at least 6 dB | 2.35 |" in text and "| mgtr | schematic | missed, open" in text
+    assert "IIP3 peaks inside the code range, at code 101 (+6.00 dBm)" in text
+    assert "a step of 2.75 dB on the extracted core" in text
+    assert "These are model figures." in text and "At tt the model gives an IIP3 of +10.00 dBm" in text
+    for name in ("iip3_corners", "iip3_code", "gain_temperature", "s11_sweep", "model_sweep"):
+        size = (tmp_path / "doc" / "datasheet" / f"{name}.png").stat().st_size
+        assert 5_000 < size < 150_000
+
+
+# worst corner, in both orders
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_minimum_row(tmp_path, order):
+    lines = ["gain,tt,6,dB,schematic", "gain,ss_cold,4.5,dB,schematic", "gain,ff_hot,5,dB,schematic",
+             "step,tt,2.5,dB,schematic", "area,the bounding box of core,1000,um2,configured"]
+    lines[:3] = lines[:3][::order]
+    values = write_values(tmp_path, lines)
+    table = write_table(tmp_path, "| Gain of the test | at least 3 | 4.5 | dB | ss_cold | 4.5 | 6 | met on the schematic |")
+    _, rows = rows_of(table, values)
+    assert (rows[0].worst, rows[0].where) == (4.5, "ss_cold")
+
+
+@pytest.mark.parametrize("values", [[("a", -14.7), ("b", -26.4)], [("b", -26.4), ("a", -14.7)]])
+def test_worst_of_a_maximum_row(values):
+    assert pick_worst(values, None, -8) == ("a", -14.7)
+    assert pick_worst(values, -30, None) == ("b", -26.4)
+
+
+def test_table_that_disagrees_with_its_values(tmp_path):
+    table = write_table(tmp_path, "| Gain of the test | at least 3 | 6 | dB | tt | 4.5 | 7 | met on the schematic |")
+    with pytest.raises(DatasheetError, match="not the worst of its values"):
+        rows_of(table)
+
+
+# missing or garbled input
+
+def test_missing_values(tmp_path):
+    with pytest.raises(DatasheetError, match="values missing"):
+        rows_of(values=tmp_path / "values.csv")
+
+
+def test_garbled_value(tmp_path):
+    values = write_values(tmp_path, ["gain,tt,six,dB,schematic"])
+    with pytest.raises(DatasheetError, match="unreadable value"):
+        rows_of(values=values)
+
+
+def test_table_of_another_run(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "values.csv").read_text().replace("1234567", "7654321"))
+    with pytest.raises(DatasheetError, match="different runs"):
+        rows_of(values=values)
+
+
+def test_missing_model_sweep(tmp_path):
+    shutil.copy(CASES / "sweep_tt.csv", tmp_path)
+    shutil.copy(CASES / "sweep_summary.json", tmp_path)
+    with pytest.raises(DatasheetError, match="sweep_ff_cold.csv: missing; the Verilog-A model's power sweep"):
+        read_model_sweep(tmp_path)
+
+
+def test_truncated_code_curve(tmp_path):
+    path = tmp_path / "iip3_code.csv"
+    path.write_text("".join((CASES / "iip3_code.csv").read_text().splitlines(keepends=True)[:-2]))
+    with pytest.raises(DatasheetError, match="each code 000 to 111"):
+        read_iip3_code(path)
+
+
+def test_curve_without_its_generator(tmp_path):
+    path = tmp_path / "iip3_code.csv"
+    path.write_text("".join((CASES / "iip3_code.csv").read_text().splitlines(keepends=True)[1:]))
+    with pytest.raises(DatasheetError, match="which make target"):
+        read_iip3_code(path)
+
+
+def test_command_fails_without_the_model(tmp_path, capsys):
+    data = tmp_path / "data"
+    shutil.copytree(CASES, data)
+    (data / "sweep_summary.json").unlink()
+    status = main(["--out", str(tmp_path / "datasheet.md"), "--data", str(data), "--root", str(ROOT),
+                   "--config", str(ROOT / "signoff" / "hodmix.toml"), "--signoff", str(ROOT / "doc/data/signoff"),
+                   "--readme", str(ROOT / "README.md"), "--pending", str(ROOT / "signoff/pending"),
+                   "--layout", str(ROOT / "doc/hodmix_core.png")])
+    assert status == 1
+    assert "sweep_summary.json: missing" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.md").exists()
