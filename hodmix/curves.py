@@ -40,7 +40,7 @@ def run_point(bench, corner, overrides, folder, needed):
     command = point_command(bench, corner, overrides, folder)
     done = subprocess.run(command, capture_output=True, text=True)
     (folder.parent / f"{folder.name}.log").write_text(done.stdout + done.stderr)
-    figures, netlist = {}, None
+    figures, netlist, other = {}, None, []
     for line in done.stdout.splitlines():
         found = RUN_LINE.match(line)
         if found and found[1] == bench and found[2] == corner:
@@ -48,10 +48,13 @@ def run_point(bench, corner, overrides, folder, needed):
                 figure = FIGURE.match(part.strip())
                 if figure:
                     figures[figure[1]] = float(figure[2])
-        if line.startswith("Not a sign-off."):
+        elif line.startswith("Not a sign-off."):
             netlist = line
+        elif not line.startswith("row ") and line.strip():
+            other.append(line)
     missing = [name for name in needed if name not in figures]
-    if done.returncode != 0 or missing:
+    # signoff sim exits 1 when a row is missed, which a curve point may do
+    if done.returncode not in (0, 1) or done.returncode == 1 and other or missing:
         raise CurveError(f"{' '.join(command)}: exit {done.returncode}, missing {', '.join(missing) or 'nothing'}: "
                          f"{(done.stdout + done.stderr).strip()[-400:]}")
     if any(value != value for value in figures.values()):
@@ -76,7 +79,11 @@ def check_netlist(line, command):
 def run_all(points, jobs):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda point: run_point(*point), points))
+        futures = [pool.submit(run_point, *point) for point in points]
+    errors = [str(future.exception()) for future in futures if future.exception()]
+    if errors:
+        raise CurveError(f"{len(errors)} of {len(points)} points failed:\n" + "\n".join(errors))
+    results = [future.result() for future in futures]
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return results, seconds
@@ -137,17 +144,18 @@ def iip3_code(out, jobs):
 
 # conversion gain against temperature at three supplies, tt process
 def gain_temperature(out, jobs):
-    needed = ("cg_db", "power_mw")
+    needed = ("cg_db", "power_mw", "cascode_margin_v")
     cases = [(supply, temperature) for supply in SUPPLIES for temperature in TEMPERATURES]
     points = [("mix", "tt", (f"temp={temperature}", f"vdd={supply}"), out / f"mix_{supply}v_{temperature}c", needed)
               for supply, temperature in cases]
     for point in points:
         point[3].mkdir(parents=True, exist_ok=True)
     results, seconds = run_all(points, jobs)
-    rows = [[f"{supply:.2f}", temperature, f"{figures['cg_db']:.3f}", f"{figures['power_mw']:.3f}"]
+    rows = [[f"{supply:.2f}", temperature, f"{figures['cg_db']:.3f}", f"{figures['power_mw']:.3f}",
+             f"{figures['cascode_margin_v']:.4f}"]
             for (supply, temperature), (figures, _) in zip(cases, results)]
     command = f"signoff sim {CONFIG} mix --corner tt --samples 0 --at temp=T --at vdd=V"
-    return ["vdd_v", "temp_c", "cg_db", "power_mw"], rows, command, seconds
+    return ["vdd_v", "temp_c", "cg_db", "power_mw", "cascode_margin_v"], rows, command, seconds
 
 
 # S11 from 2.30 to 2.60 GHz at the five corners
