@@ -316,7 +316,8 @@ def read_iip3_code(path):
 
 
 def read_gain_temperature(path):
-    comment, rows = read_curve(path, ["vdd_v", "temp_c", "cg_db", "power_mw"], "run make curve-gain")
+    comment, rows = read_curve(path, ["vdd_v", "temp_c", "cg_db", "power_mw", "cascode_margin_v"],
+                               "run make curve-gain")
     source = provenance(comment, path)
     points = {(row["vdd_v"], row["temp_c"]) for row in rows}
     supplies = sorted({row["vdd_v"] for row in rows})
@@ -525,6 +526,31 @@ def code_words(active, grounded, limit):
         f"falling on either side. Our curve {shows} within its {span:.0f} mV range of vba. {contrast}")
 
 
+def spread_words(rows):
+    """Gain spread over the whole sweep against that of its four extreme points, as the spread bench runs them."""
+    gains = [point["cg_db"] for point in rows]
+    supplies = (min(point["vdd_v"] for point in rows), max(point["vdd_v"] for point in rows))
+    temperatures = (min(point["temp_c"] for point in rows), max(point["temp_c"] for point in rows))
+    extremes = [point["cg_db"] for point in rows if point["vdd_v"] in supplies and point["temp_c"] in temperatures]
+    return (f"Over these {len(rows)} points the gain spreads by {max(gains) - min(gains):.2f} dB, and over the four "
+            f"extreme points of supply and temperature, which the spread bench runs, by "
+            f"{max(extremes) - min(extremes):.2f} dB.")
+
+
+def margin_words(rows, row):
+    """The points of the gain sweep where the fold cascode margin misses its row."""
+    short = sorted((point for point in rows if point["cascode_margin_v"] < row.minimum),
+                   key=lambda point: (point["vdd_v"], point["temp_c"]))
+    if not short:
+        return (f"The fold cascode margin stays at or above the {row.minimum:g} V of its row at every point "
+                f"({min(point['cascode_margin_v'] for point in rows):.3f} V at least).")
+    listed = ", ".join(f"{point['cascode_margin_v']:.3f} V at {point['vdd_v']:.2f} V and {point['temp_c']:g} C"
+                       for point in short)
+    return (f"The same runs give the fold cascode margin, which misses the {row.minimum:g} V of its row at "
+            f"{len(short)} of the {len(rows)} points ({listed}). The locked corners do not hold tt at these "
+            f"supplies and temperatures, so signoff does not judge them.")
+
+
 def conditions():
     return "\n".join([
         "| Condition | Value | Note |",
@@ -638,7 +664,7 @@ def render(run, rows, curves, model, layout, figure_names, paths):
         "",
         f"Conversion gain at tt from the mix bench at each temperature and supply ({curve_run(gain_source)}) on the "
         f"{gain_source['netlist']}. The gain spans {min(row['cg_db'] for row in gain_rows):.2f} to "
-        f"{max(row['cg_db'] for row in gain_rows):.2f} dB.",
+        f"{max(row['cg_db'] for row in gain_rows):.2f} dB. " + spread_words(gain_rows) + " " + margin_words(gain_rows, by_name["fold_cascode_margin"]),
         "",
         "### Input match",
         "",

@@ -69,6 +69,9 @@ def test_whole_datasheet(tmp_path):
     assert "| `mgtr_iip3_gain` | at least 6 dB | 2.35 |" in text and "| mgtr | schematic | missed, open" in text
     assert "IIP3 peaks inside the code range, at code 101 (+6.00 dBm)" in text
     assert "a step of 2.75 dB on the extracted core" in text
+    assert ("misses the 0.15 V of its row at 3 of the 9 points (0.066 V at 1.62 V and 27 C, -0.130 V at 1.62 V and "
+            "125 C, 0.050 V at 1.80 V and 125 C)") in text
+    assert "the gain spreads by 2.01 dB, and over the four extreme points" in text and "runs, by 2.01 dB." in text
     assert "These are model figures." in text and "At tt the model gives an IIP3 of +10.00 dBm" in text
     for name in ("iip3_corners", "iip3_code", "gain_temperature", "s11_sweep", "model_sweep"):
         size = (tmp_path / "doc" / "datasheet" / f"{name}.png").stat().st_size
