@@ -4,6 +4,7 @@ import argparse
 import csv
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -717,12 +718,13 @@ def generate(paths):
     folder = out.parent / "datasheet"
     names = {name: f"datasheet/{name}.png" for name in
              ("iip3_corners", "iip3_code", "gain_temperature", "s11_sweep", "model_sweep")}
-    names["layout"] = str(Path(paths["layout"]).resolve().relative_to(out.parent.resolve()))
+    names["layout"] = os.path.relpath(Path(paths["layout"]).resolve(), out.parent.resolve())
     by_name = {row.name: row for row in rows}
 
     def label(source):
         dirty = " with uncommitted changes" if source["dirty"] else ""
-        return f"make {source['target']}, commit {source['commit']}{dirty}; {source['netlist']}"
+        netlist = source["netlist"].split(", schematics of")[0]
+        return f"make {source['target']}, commit {source['commit']}{dirty}; {netlist}"
 
     pyplot = figure_style()
     plot_iip3_corners(pyplot, rows, folder / "iip3_corners.png",

@@ -104,6 +104,38 @@ mix figures against a settled window) and `make crossings` (the crossings
 outside CI, written to `doc/crossings.md`; about 8.5 CPU minutes).
 `doc/size_table.md` is the committed copy of `build/size/size_table.md`.
 
+## Datasheet
+
+`make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/`
+(`hodmix/datasheet.py`). It reads a whole `signoff run` recorded in
+`doc/data/signoff/`, the curve CSVs in `doc/data/` and the Verilog-A model's
+power sweep, and it stops with a message naming any input that is missing or
+does not parse. Today it stops there, because the model's sweep
+(`doc/data/sweep_tt.csv`, `sweep_ff_cold.csv` and `sweep_summary.json`) is not
+written yet, so no datasheet is committed.
+
+`make record` copies `build/signoff/hodmix/spec/table.md` and `values.csv`
+into `doc/data/signoff/` with a first line naming the command, commit and date
+of the run. It refuses a run whose inputs differ from the commit's files.
+The copy there is the CI run of commit 56c3d48 on a clean clone:
+
+    make record RUN=/path/to/run COMMIT=56c3d48 COMMAND="signoff run signoff/hodmix.toml in .ci/run on a clean clone"
+
+The curves run outside CI from `signoff/datasheet/hodmix_datasheet.toml`,
+which includes `signoff/hodmix.toml`, three runs at a time. The benches take
+the shift code from the parameter shift_code (4, code 100, unless given), so
+`--at shift_code=N` runs another code.
+
+| Target | Runs | Output | CPU time |
+|---|---|---|---|
+| make curve-iip3 | iip3 at tt for codes 000 to 111, and with aux_en low at code 100 | doc/data/iip3_code.csv | 1289 s |
+| make curve-gain | mix at tt, -40, 0, 27, 85 and 125 C at 1.62, 1.8 and 1.98 V | doc/data/gain_temperature.csv | 589 s |
+| make curve-s11 | s11_sweep, 2.30 to 2.60 GHz, at the five corners | doc/data/s11_sweep.csv | 21 s |
+
+`make curves` runs all three. The gain sweep also shows the fold cascode
+margin below its 0.15 V at tt outside the CI corners: 0.099 V at 1.62 V and
+27 C, down to -0.081 V at 1.62 V and 125 C, and 0.020 V at 1.8 V and 125 C.
+
 ## Core layout
 
 `layout/hodmix_core.tcl` draws `hodmix_core` in Magic from the kit's device
