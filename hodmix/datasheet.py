@@ -344,7 +344,7 @@ def read_model_sweep(data):
     sweeps = {}
     for corner in ("tt", "ff_cold"):
         path = Path(data) / f"sweep_{corner}.csv"
-        comment, rows = read_curve(path, ["pin_dbm", "fund_dbm", "im3_low_dbm", "im3_high_dbm"], what)
+        comment, rows = read_curve(path, ["pin_dbm", "fund_dbv", "im3_low_dbv", "im3_high_dbv", "single_dbv"], what)
         levels = [row["pin_dbm"] for row in rows]
         if len(rows) < 5 or any(b <= a for a, b in zip(levels, levels[1:])):
             raise DatasheetError(f"{path}: input power must rise over at least five points")
@@ -443,12 +443,14 @@ def plot_model_sweep(pyplot, sweeps, figures, path, source):
     figure, panels = pyplot.subplots(1, 2, figsize=(7.5, 3.6), sharey=True)
     for axes, (corner, (_, rows)) in zip(panels, sweeps.items()):
         levels = [row["pin_dbm"] for row in rows]
-        fundamental = [row["fund_dbm"] for row in rows]
-        im3 = [max(row["im3_low_dbm"], row["im3_high_dbm"]) for row in rows]
+        fundamental = [row["fund_dbv"] for row in rows]
+        single = [row["single_dbv"] for row in rows]
+        im3 = [max(row["im3_low_dbv"], row["im3_high_dbv"]) for row in rows]
         iip3, p1db = figures[corner]["iip3_dbm"], figures[corner]["p1db_dbm"]
         gain = fundamental[0] - levels[0]
         span = [levels[0], max(levels[-1], iip3)]
-        axes.plot(levels, fundamental, "C0", label="fundamental")
+        axes.plot(levels, fundamental, "C0", label="fundamental, two tones")
+        axes.plot(levels, single, "C2", linewidth=0.8, label="fundamental, one tone")
         axes.plot(levels, im3, "C1", label="IM3, worse side")
         axes.plot(span, [level + gain for level in span], "C0:", linewidth=0.8)
         axes.plot(span, [3 * level - 2 * iip3 + gain for level in span], "C1:", linewidth=0.8)
@@ -457,7 +459,7 @@ def plot_model_sweep(pyplot, sweeps, figures, path, source):
         axes.set_title(f"model, {corner}")
         axes.set_xlabel("input power per tone (dBm)")
         axes.legend(fontsize=7, loc="lower right")
-    panels[0].set_ylabel("IF output power (dBm)")
+    panels[0].set_ylabel("differential IF amplitude (dBV)")
     save(pyplot, figure, path, source)
 
 
@@ -681,7 +683,8 @@ def render(run, rows, curves, model, layout, figure_names, paths):
         "",
         "These are model figures. They come from the Verilog-A model (polynomial transconductor, tanh LO "
         "commutation), not from transistors. The dotted lines are slopes of one and three through the extrapolated "
-        "IIP3, and the dashed line marks the 1 dB compression point. "
+        "IIP3, and the dashed line marks the 1 dB compression point of a single tone. The model is a cubic, so "
+        "its curves above the compression point say nothing of the transistors. "
         + " ".join(f"At {corner} the model gives an IIP3 of {values['iip3_dbm']:+.2f} dBm and a P1dB of "
                    f"{values['p1db_dbm']:+.2f} dBm." for corner, values in model_figures.items())
         + " " + " ".join(f"The {corner} sweep is {paths['data']}/sweep_{corner}.csv"

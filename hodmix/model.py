@@ -215,7 +215,9 @@ def fit_static(record):
     v1, v2 = late["vin", "f1"], late["vin", "f2"]
     i1, i2 = late["iout", "f1"], late["iout", "f2"]
     for key in ("im3_low", "im3_high"):
-        margin = 20 * math.log10(abs(late["iout", key]) / max(abs(floor["iout", key]), 1e-30))
+        product, difference = abs(late["iout", key]), abs(floor["iout", key])
+        margin = 20 * math.log10(product / difference) if product > 0 and difference > 0 else \
+            (math.inf if product > 0 else -math.inf)
         if margin < 20:
             raise FitError(f"held-LO IM3 {key} only {margin:.1f} dB above the window-difference floor")
     g1 = (i1 / v1 + i2 / v2) / 2

@@ -68,7 +68,8 @@ blocks are not drawn. Conversion gain is the differential IF amplitude at
 | Power, LO buffer and bias included | <= 12 mW | 11.64 mW | tt | extracted, mix | met |
 | IIP3, stretch | >= +5 dBm | +2.18 dBm | ff_cold | extracted, iip3 | missed (stretch) |
 | DSB noise figure, an estimate from .noise with the switches static | <= 14 dB | 16.8 dB | tt | extracted, noise | missed (stretch) |
-| Model IIP3 against transistors | <= 1.5 dB | no model yet | tt | | pending |
+| Model IIP3 against transistors | <= 1.5 dB | 0.53 dB (model +6.87, transistors +6.34 dBm) | tt | model and extracted, model | met |
+| Model IIP3, a project row | >= -2 dBm | +6.87 dBm | tt | model, model | met |
 | Fold cascode margin, a project row | >= 0.15 V | -0.108 V (0.174 to 0.558 V elsewhere) | ss_hot | extracted, mix | missed, pending |
 | Switch-current sigma over the eight seeds, a project row | <= 40 uA | 38.5 uA | tt | extracted, iip3 | met |
 | Solver agreement of the IM3 products, a project row | <= 0.5 dB | 0.048 (tt) and 0.104 dB (ff_cold) | tt, ff_cold | extracted, tolerance | met |
@@ -104,15 +105,29 @@ mix figures against a settled window) and `make crossings` (the crossings
 outside CI, written to `doc/crossings.md`; about 8.5 CPU minutes).
 `doc/size_table.md` is the committed copy of `build/size/size_table.md`.
 
+## Model
+
+`model/hodmix.va` is the Verilog-A model: a polynomial transconductor on each
+side (g1, g2 and g3 of the pin voltage, g1 and g3 complex at 2.44 GHz), tanh
+commutation by the LO pins and a single-pole IF load.
+
+    make model        # build/hodmix.osdi, compiled with OpenVAF
+    make sweep        # model fit at tt and ff_cold, then -40 to +5 dBm a tone, into doc/data/
+
+The model bench of `signoff/hodmix.toml` (`hodmix/model.py`) fits it to the
+extracted core with the LO held and runs the model's two-tone and the whole
+mixer's transistor two-tone in the same run. The fit, its agreement and a
+step-size trap are in `doc/notes/model-fit.md`. `make sweep`
+(`hodmix/sweep.py`) writes `doc/data/sweep_tt.csv`, `sweep_ff_cold.csv` and
+`sweep_summary.json`, about 4 CPU minutes for each fit and 3 for each sweep.
+
 ## Datasheet
 
 `make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/`
 (`hodmix/datasheet.py`). It reads a whole `signoff run` recorded in
 `doc/data/signoff/`, the curve CSVs in `doc/data/` and the Verilog-A model's
 power sweep, and it stops with a message naming any input that is missing or
-does not parse. Today it stops there, because the model's sweep
-(`doc/data/sweep_tt.csv`, `sweep_ff_cold.csv` and `sweep_summary.json`) is not
-written yet, so no datasheet is committed.
+does not parse.
 
 `make record` copies `build/signoff/hodmix/spec/table.md` and `values.csv`
 into `doc/data/signoff/` with a first line naming the command, commit and date
@@ -168,7 +183,7 @@ took 13 s of wall time. The drawn core measures 4.80 to 5.58 mS, carries
 The project needs ngspice (45 was used), Magic (8.3.629 was used), the
 SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and
 `signoff`, the project's sign-off command. The layout picture also needs
-KLayout's Python module. No script uses scipy yet, so it is not installed. Only a `signoff run` whose last line is
+KLayout's Python module, and OpenVAF for the model. No script uses scipy yet, so it is not installed. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`, because the
 items in `signoff/pending` are still open. `.ci/run` installs the Python
 packages (and ngspice from Debian if it is missing) and runs `make test`.
