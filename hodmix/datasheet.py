@@ -164,8 +164,10 @@ def deck_text(deck, root):
     return text
 
 
-def netlist_of(bench, recorded, benches, root):
+def netlist_of(bench, recorded, benches, root, commands=()):
     """What the row's figure was simulated on, from signoff's word and the bench's own instances."""
+    if bench in commands:
+        return "model, fitted to the extracted core"
     if bench.startswith("$") or recorded == "configured":
         return "layout"
     if recorded == "extracted":
@@ -188,6 +190,7 @@ def read_rows(table_path, values_path, config_path, root, pending=()):
     if corners != CORNERS:
         raise DatasheetError(f"{config_path}: corners {corners}, the datasheet has columns for {CORNERS}")
     benches = {bench["name"]: bench["deck"] for bench in config["bench"] if "deck" in bench}
+    commands = {bench["name"] for bench in config["bench"] if "command" in bench}
     rows = []
     for spec in config["spec"]:
         about = spec.get("about", spec["name"])
@@ -219,7 +222,7 @@ def read_rows(table_path, values_path, config_path, root, pending=()):
             netlists = {netlist for _, _, netlist in entries}
             if len(netlists) != 1:
                 raise DatasheetError(f"row {row.name}: values on several netlists")
-            row.netlist = netlist_of(row.bench, netlists.pop(), benches, root)
+            row.netlist = netlist_of(row.bench, netlists.pop(), benches, root, commands)
         if row.status.startswith(("missed", "not measured")) and not row.stretch \
                 and any(key.endswith(f":spec:{row.name}") for key in pending):
             row.status += ", open in signoff/pending"
@@ -684,7 +687,9 @@ def render(run, rows, curves, model, layout, figure_names, paths):
         "These are model figures. They come from the Verilog-A model (polynomial transconductor, tanh LO "
         "commutation), not from transistors. The dotted lines are slopes of one and three through the extrapolated "
         "IIP3, and the dashed line marks the 1 dB compression point of a single tone. The model is a cubic, so "
-        "its curves above the compression point say nothing of the transistors. "
+        "its curves above the compression point say nothing of the transistors. Its agreement with the "
+        "transistors is held at tt only, and at ff_cold the model reads higher than the transistors "
+        "(doc/notes/model-fit.md). "
         + " ".join(f"At {corner} the model gives an IIP3 of {values['iip3_dbm']:+.2f} dBm and a P1dB of "
                    f"{values['p1db_dbm']:+.2f} dBm." for corner, values in model_figures.items())
         + " " + " ".join(f"The {corner} sweep is {paths['data']}/sweep_{corner}.csv"

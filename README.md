@@ -76,7 +76,8 @@ blocks are not drawn. Conversion gain is the differential IF amplitude at
 | Core transconductance, LO held, a row of hodmix_core | >= 4.5 mS | 4.80 to 5.58 mS | ss_cold | extracted core, core_gm | met |
 
 The whole-mixer figures above are from single bench runs. CI runs them all
-again through `signoff run signoff/hodmix.toml`. Crossings outside the CI
+again through `signoff run signoff/hodmix.toml`, and `doc/datasheet.md` gives
+every row at each corner from a recorded run of that command. Crossings outside the CI
 corners are in `doc/crossings.md` (`make crossings`). Open items, with their
 reasons and best figures, are listed in `signoff/pending`. The design reviews
 and their coverage are in `doc/design_review.rst`, and design failures met on
@@ -132,9 +133,9 @@ does not parse.
 `make record` copies `build/signoff/hodmix/spec/table.md` and `values.csv`
 into `doc/data/signoff/` with a first line naming the command, commit and date
 of the run. It refuses a run whose inputs differ from the commit's files.
-The copy there is the CI run of commit 56c3d48 on a clean clone:
+The copy there is a run of commit 8aa0da0 on a clean clone:
 
-    make record RUN=/path/to/run COMMIT=56c3d48 COMMAND="signoff run signoff/hodmix.toml in .ci/run on a clean clone"
+    make record RUN=/path/to/run COMMIT=8aa0da0 COMMAND="signoff run signoff/hodmix.toml on a clean clone with an empty HOME"
 
 The curves run outside CI from `signoff/datasheet/hodmix_datasheet.toml`,
 which includes `signoff/hodmix.toml`, three runs at a time. The benches take

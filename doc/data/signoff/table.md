@@ -1,4 +1,4 @@
-Recorded by make record from signoff run signoff/hodmix.toml in .ci/run on a clean clone, commit 56c3d48, run on 2026-12-24.
+Recorded by make record from signoff run signoff/hodmix.toml on a clean clone with an empty HOME, commit 8aa0da0, run on 2026-12-24.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -12,8 +12,9 @@ Recorded by make record from signoff run signoff/hodmix.toml in .ci/run on a cle
 | Conversion-gain spread over 1.62 to 1.98 V and -40 to 125 C, at each process corner | at most 3 | 2.4967 | dB | ss_hot | 0.75449 | 2.4967 | met on the schematic |
 | Supply power with the LO running, LO buffer and bias included, 1.8 V, 27 C | at most 12 | 11.64 | mW | tt | 11.64 | 11.64 | met on the schematic |
 | DSB noise figure at 20 MHz IF, an estimate from .noise with the switches held static | at most 14 | 16.829 | dB | tt | 16.829 | 16.829 | missed on the schematic (stretch) |
-| Verilog-A model IIP3 against transistors, both at the same corner | at most 1.5 |  | dB |  |  |  | not measured |
+| Verilog-A model IIP3 against transistors, both at the same corner | at most 1.5 | 0.527 | dB | tt | 0.527 | 0.527 | met |
 | Drawn core area (transconductor, fold sources and quad) | no limit | 17087 | um2 | the bounding box of hodmix_core | 17087 | 17087 | measured (stretch) |
+| IIP3 of the Verilog-A model fitted to the extracted core | at least -2 | 6.871 | dBm | tt | 6.871 | 6.871 | met |
 | Fold cascode V_SD above its saturation voltage, worst instant of the mix window | at least 0.15 | -0.10811 | V | ss_hot | -0.10811 | 0.55777 | missed on the schematic |
 | Sigma of the switch current (mean of both sides, read at the IF loads) over the mismatch seeds | at most 0.04 | 0.038487 | mA | tt, sigma of 8 samples | 0.038487 | 0.038487 | met on the schematic |
 | IM3 products of the iip3 run against a run at half the time step and a tenth of reltol | at most 0.5 | 0.104 | dB | ff_cold | 0.048 | 0.104 | met on the schematic |
