@@ -205,7 +205,10 @@ machine while other runs shared its cores:
 | mgtr | schematic | two 300 ns two-tone transients | 67 s |
 
 A whole `signoff run` holds 5 mix, 13 iip3 (eight of them mismatch seeds),
-1 mgtr, 5 s11, 3 spread, 1 noise and 2 tolerance runs. The CI run on a clean
-clone with an empty HOME (`.ci/run`, pytest and both configurations) took
-13.8 minutes of wall time and 59.7 CPU minutes on this machine's eight cores.
-The two tolerance runs, started last, set the wall time.
+1 mgtr, 5 s11, 3 spread, 1 noise, 2 tolerance and 1 model runs, and the
+faults check repeats the rows that the two circuit faults must fail. The model
+bench (the mixer's two-tone, the held-LO fit and the model's two-tone) took
+about 230 s of CPU at tt. The CI run on a clean clone with an empty HOME
+(`.ci/run`, pytest and both configurations) took 19.6 minutes of wall time and
+78 CPU minutes on this machine's eight cores; the faults check, which starts
+after the rows, adds about 4 minutes of it.
