@@ -11,7 +11,8 @@ Hodmix bias generator into its real loads
 * supplies, the bias block on its own source
 vsupply vdd 0 {vdd}
 vbias_supply vdd_bias 0 {vdd}
-bref vdd_bias ibias I=20u*(temper+273.15)/300.15
+.param ibias_scale=1
+bref vdd_bias ibias I=ibias_scale*20u*(temper+273.15)/300.15
 
 * default code 100, aux transistors on
 vshift2 shift2 0 {vdd}
@@ -27,7 +28,7 @@ vgm_p gm_p 0 0.8
 vgm_n gm_n 0 0.8
 
 * fold sources, fold nodes held at 0.8 V
-xfold vdd fold_p fold_n vbp vbc hodmix_fold
+xfold vdd fold_p fold_n vbp vbc src_p src_n hodmix_fold
 vfold_p fold_p 0 0.8
 vfold_n fold_n 0 0.8
 
@@ -46,7 +47,7 @@ cgate_pn gate_pn 0 0.1p
 cgate_np gate_np 0 0.1p
 cgate_nn gate_nn 0 0.1p
 
-.save v(vdd) v(vbm) v(vba) v(vbp) v(vbc) v(vbn) v(vbl) v(fold_p) v(xfold.src_p)
+.save v(vdd) v(vbm) v(vba) v(vbp) v(vbc) v(vbn) v(vbl) v(fold_p) v(src_p)
 .save i(vbias_supply) i(vfold_p) i(vfold_n)
 .save @m.xgm.xmt_p.msky130_fd_pr__nfet_01v8[id] @m.xgm.xat_p.msky130_fd_pr__nfet_01v8[id]
 .save @m.xgm.xmt_n.msky130_fd_pr__nfet_01v8[id] @m.xgm.xat_n.msky130_fd_pr__nfet_01v8[id]
@@ -90,11 +91,11 @@ print branch_ref branch_fold branch_casc branch_main branch_bleed branch_aux bra
 
 * fold headroom at a fold node of 0.8 V
 * fold_limit is the highest fold level that keeps 0.15 V of cascode margin
-let vsd_fold = v(vdd) - v(xfold.src_p)
+let vsd_fold = v(vdd) - v(src_p)
 let vdsat_fold = @m.xfold.xsrc_p.msky130_fd_pr__pfet_01v8[vdsat]
 let vdsat_casc = @m.xfold.xcas_p.msky130_fd_pr__pfet_01v8[vdsat]
-let casc_margin = v(xfold.src_p) - v(fold_p) - vdsat_casc
-let fold_limit = v(xfold.src_p) - vdsat_casc - 0.15
+let casc_margin = v(src_p) - v(fold_p) - vdsat_casc
+let fold_limit = v(src_p) - vdsat_casc - 0.15
 print vsd_fold vdsat_fold casc_margin fold_limit
 
 * own supply, ibias included

@@ -10,8 +10,10 @@ rlop losrcp lop 50
 rlon losrcn lon 50
 
 * PTAT reference, drawn from vdd so it counts in the power
+* ibias_scale sets the bench current off its nominal, for the power margin
+.param ibias_scale=1
 vdd vdd 0 {vdd}
-bref vdd ibias i=20u*(temper+273.15)/300.15
+bref vdd ibias i=ibias_scale*20u*(temper+273.15)/300.15
 
 * shift code, 4 (100) unless given, auxiliary transistors on unless aux=0
 .param shift_code=4

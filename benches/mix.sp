@@ -12,14 +12,14 @@ xdut vdd 0 rfp rfn lop lon ifp ifn ibias shift2 shift1 shift0 aux_en hodmix
 * finger of it as drawn, whose terminals follow the extracted nets through
 * buffers. It carries no current of the mixer and loads none of its nets.
 ecopy_gate copy_gate 0 xdut.vbc 0 1
-ecopy_source copy_source 0 xdut.xcore.xfold_src_p 0 1
+ecopy_source copy_source 0 xdut.xcore.src_p 0 1
 ecopy_drain copy_drain 0 xdut.xcore.fold_p 0 1
 ecopy_well copy_well 0 vdd 0 1
 xcopy copy_drain copy_gate copy_source copy_well sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1
 + ad=1.65 as=1.65 pd=10.33 ps=10.33
 
 .options reltol=1e-4
-.save v(ifp) v(ifn) v(vdd) i(vdd) v(xdut.xcore.fold_p) v(xdut.xcore.xfold_src_p)
+.save v(ifp) v(ifn) v(vdd) i(vdd) v(xdut.xcore.fold_p) v(xdut.xcore.src_p)
 .save @m.xcopy.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
@@ -30,7 +30,7 @@ set num_threads=1
 * 200 ns moves gain, power and cascode margin by at most 0.013 dB, 2 uW and
 * 0.7 mV at tt and ss_hot (make window), so the short run stays.
 tran 5p 70n 19n
-linearize v(ifp) v(ifn) v(vdd) i(vdd) v(xdut.xcore.fold_p) v(xdut.xcore.xfold_src_p) @m.xcopy.msky130_fd_pr__pfet_01v8[vdsat]
+linearize v(ifp) v(ifn) v(vdd) i(vdd) v(xdut.xcore.fold_p) v(xdut.xcore.src_p) @m.xcopy.msky130_fd_pr__pfet_01v8[vdsat]
 let first = 200
 let last = length(time) - 2
 
@@ -45,7 +45,7 @@ echo "power_mw = $&power_mw"
 
 * fold cascode's distance from its saturation edge, worst instant of the window,
 * so the fold node's ripple at twice the LO counts
-let cascode_vsd = v(xdut.xcore.xfold_src_p)[first,last] - v(xdut.xcore.fold_p)[first,last]
+let cascode_vsd = v(xdut.xcore.src_p)[first,last] - v(xdut.xcore.fold_p)[first,last]
 let cascode_vdsat = abs(@m.xcopy.msky130_fd_pr__pfet_01v8[vdsat][first,last])
 let cascode_margin_v = vecmin(cascode_vsd - cascode_vdsat)
 let fold_v = mean(v(xdut.xcore.fold_p)[first,last])

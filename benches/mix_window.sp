@@ -12,14 +12,14 @@ xdut vdd 0 rfp rfn lop lon ifp ifn ibias shift2 shift1 shift0 aux_en hodmix
 * finger of it as drawn, whose terminals follow the extracted nets through
 * buffers. It carries no current of the mixer and loads none of its nets.
 ecopy_gate copy_gate 0 xdut.vbc 0 1
-ecopy_source copy_source 0 xdut.xcore.xfold_src_p 0 1
+ecopy_source copy_source 0 xdut.xcore.src_p 0 1
 ecopy_drain copy_drain 0 xdut.xcore.fold_p 0 1
 ecopy_well copy_well 0 vdd 0 1
 xcopy copy_drain copy_gate copy_source copy_well sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1
 + ad=1.65 as=1.65 pd=10.33 ps=10.33
 
 .options reltol=1e-4
-.save v(ifp) v(ifn) v(vdd) i(vdd) v(xdut.xcore.fold_p) v(xdut.xcore.xfold_src_p)
+.save v(ifp) v(ifn) v(vdd) i(vdd) v(xdut.xcore.fold_p) v(xdut.xcore.src_p)
 .save @m.xcopy.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
@@ -27,9 +27,9 @@ set num_threads=1
 
 * the mix window (20 to 70 ns) and one at 200 to 250 ns
 tran 5p 250n 19n
-linearize v(ifp) v(ifn) v(vdd) i(vdd) v(xdut.xcore.fold_p) v(xdut.xcore.xfold_src_p) @m.xcopy.msky130_fd_pr__pfet_01v8[vdsat]
+linearize v(ifp) v(ifn) v(vdd) i(vdd) v(xdut.xcore.fold_p) v(xdut.xcore.src_p) @m.xcopy.msky130_fd_pr__pfet_01v8[vdsat]
 let diff_all = v(ifp) - v(ifn)
-let vsd_all = v(xdut.xcore.xfold_src_p) - v(xdut.xcore.fold_p)
+let vsd_all = v(xdut.xcore.src_p) - v(xdut.xcore.fold_p)
 let vdsat_all = abs(@m.xcopy.msky130_fd_pr__pfet_01v8[vdsat])
 
 let first = 200

@@ -4,8 +4,9 @@
 .param vba_mv=605 rterm=1m ripple=0
 .include benches/fixture_rf.spice
 
+.param ibias_scale=1
 vdd vdd 0 {vdd}
-bref vdd ibias i=20u*(temper+273.15)/300.15
+bref vdd ibias i=ibias_scale*20u*(temper+273.15)/300.15
 vshift2 shift2 0 {vdd}
 vshift1 shift1 0 0
 vshift0 shift0 0 0

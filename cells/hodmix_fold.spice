@@ -1,6 +1,6 @@
 * hodmix_fold: cascoded PMOS fold current sources
 
-.subckt hodmix_fold vdd fold_p fold_n vbp vbc
+.subckt hodmix_fold vdd fold_p fold_n vbp vbc src_p src_n
 
 * sources, long channel for matching and output resistance
 * 1.85 mA at 5.8 uA/um, gm/Id near 6, so V_SD(sat) stays near 0.3 V at ss

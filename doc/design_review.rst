@@ -185,6 +185,19 @@ Found in simulation
      - Block testbenches are run through ``signoff sim``, which sets that
        mode.
      - gm_block, bias_block and lobuf_block in signoff/hodmix.toml.
+   * - The mix and mix_window benches probed the fold source drain as
+       ``xdut.xcore.xfold_src_p``, a net that only the extraction names so
+       (the schematic has ``xdut.xcore.xfold.src_p``). With ``--schematic``
+       the probe's buffers hung from an unconnected node and the operating
+       point failed with a singular matrix.
+     - low
+     - hodmix_fold brings the source drains out as ports, hodmix_core names
+       them src_p and src_n, and the layout labels them, so both views have
+       ``xdut.xcore.src_p``. DRC, LVS and the layout fault of
+       signoff/hodmix_core.toml still pass.
+     - mix at tt, schematic core: 6.76 dB, 10.97 mW, margin 0.225 V;
+       extracted core: 6.30 dB, 11.64 mW, 0.238 V. iip3, mgtr, s11, spread,
+       noise, tolerance, stress and mix_window also ran at tt on both views.
 
 Findings on the first circuit
 -----------------------------

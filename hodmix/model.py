@@ -73,13 +73,25 @@ rlon losrcn lon 50
 
 BIAS_DRIVE = """
 * PTAT reference from vdd, code 100, auxiliary transistors on
-vdd vdd 0 {vdd}
-bref vdd ibias i=20u*(temper+273.15)/300.15
-vshift2 shift2 0 {vdd}
+.param ibias_scale={ibias_scale}
+vdd vdd 0 {{vdd}}
+bref vdd ibias i=ibias_scale*20u*(temper+273.15)/300.15
+vshift2 shift2 0 {{vdd}}
 vshift1 shift1 0 0
 vshift0 shift0 0 0
-vaux aux_en 0 {vdd}
+vaux aux_en 0 {{vdd}}
 """
+
+
+def bias_drive():
+    # --at ibias_scale=X reaches a command bench through its environment
+    text = os.environ.get("SIGNOFF_IBIAS_SCALE", "1")
+    try:
+        scale = float(text)
+    except ValueError:
+        raise FitError(f"ibias_scale {text!r} is not a number") from None
+    return BIAS_DRIVE.format(ibias_scale=scale)
+
 
 TWO_TONE = """
 .control
@@ -103,7 +115,7 @@ def transistor_deck(header, netlist):
             "v(xdut.xcore.xquad_gate_p) v(xdut.xcore.xquad_gate_n) v(ifp) v(ifn)"
     return ("* model bench: two tones into the whole mixer\n"
             f".include {header}\n.include {netlist}\n{blocks}"
-            + rf_params(-30) + LO_DRIVE + BIAS_DRIVE +
+            + rf_params(-30) + LO_DRIVE + bias_drive() +
             "cifp ifp 0 2p\ncifn ifn 0 2p\n"
             "xdut vdd 0 rfp rfn lop lon ifp ifn ibias shift2 shift1 shift0 aux_en hodmix\n"
             f".save v(ifp) v(ifn) {saves}\n"
@@ -114,7 +126,7 @@ def static_circuit(header, netlist, gate_on, gate_off, ac=0.0):
     """The extracted core with its switch gates held, current probes at its IF outputs."""
     blocks = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in ("hodmix_load", "hodmix_bias"))
     return (f".include {header}\n.include {netlist}\n{blocks}"
-            + rf_params(-30, ac) + BIAS_DRIVE +
+            + rf_params(-30, ac) + bias_drive() +
             "* LO held: buffer outputs at mid supply, switch gates from sources\n"
             "vlo lo_mid 0 {vdd/2}\n"
             f"vgate_p vblp 0 {gate_on}\nvgate_n vbln 0 {gate_off}\n"

@@ -361,6 +361,12 @@ foreach net {vdd src_p src_n} width {1.0 0.6 0.6} {
     hline m2 $track($net) [expr {[dict get $src left] + 0.1}] [expr {[dict get $src right] - 0.1}] $width
 }
 
+# fold source drains labelled as the schematic names them, for bench probes
+foreach net {src_p src_n} {
+    box 0um [ongrid $track($net)]um 0um [ongrid $track($net)]um
+    label $net c m2
+}
+
 # fold and source verticals
 foreach side {p n} sign {-1 1} {
     set x [expr {$sign * $xq}]
