@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE := signoff/hodmix_core.toml
 
 .PHONY: size sim iip3 split stress crossings window test model sweep layout extract lvs layout-png \
-	curves curve-iip3 curve-gain curve-s11 record datasheet
+	curves curve-iip3 curve-gain curve-s11 code-scan record datasheet
 
 size:
 	python3 -m hodmix.size --freq $(F) --out build/size
@@ -100,6 +100,13 @@ curves: curve-iip3 curve-gain curve-s11
 
 curve-iip3 curve-gain curve-s11: curve-%: layout
 	python3 -m hodmix.curves $* --jobs 3 --out $(CURVES_OUT)
+
+# IIP3 of the whole mixer for shift codes 000 to 111 at each corner of the locked
+# list, outside CI (about two CPU hours), into doc/data/code_scan.csv and its
+# summary code_scan.md; SCAN_CORNERS=ff_cold runs that corner alone
+SCAN_CORNERS ?=
+code-scan: layout
+	python3 -m hodmix.code_scan run $(addprefix --corner ,$(SCAN_CORNERS)) --jobs 2 --out build/code_scan
 
 # copy of a whole signoff run's table for the datasheet, with its commit, date and command
 RUN ?= build/signoff/hodmix

@@ -114,6 +114,22 @@ def write_csv(path, first_line, columns, rows):
     path.write_text(text.getvalue())
 
 
+# vba of an iip3 run, the mean over its second window
+def vba_mv(folder, start=200e-9):
+    try:
+        record = read_record(str(folder / "iip3.txt"))
+    except MeasurementError as error:
+        raise CurveError(f"{folder}: {error}") from None
+    late = record.time >= start
+    return 1e3 * float(np.mean(record.columns["vba"][late]))
+
+
+# a code that did not reach the pins would leave vba where code 100 has it
+def check_code_steps(levels):
+    if len(levels) > 1 and min(np.diff(sorted(levels))) < 1.0:
+        raise CurveError(f"vba does not step with the shift code: {levels} mV")
+
+
 # IIP3 against the shift code at tt, and with the auxiliary transistors off
 def iip3_code(out, jobs):
     needed = ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm")
@@ -124,19 +140,9 @@ def iip3_code(out, jobs):
     results, seconds = run_all(points, jobs)
     rows = []
     for (code, aux, _), (figures, folder) in zip(cases, results):
-        try:
-            record = read_record(str(folder / "iip3.txt"))
-        except MeasurementError as error:
-            raise CurveError(f"{folder}: {error}") from None
-        late = record.time >= 200e-9
-        vba_mv = 1e3 * float(np.mean(record.columns["vba"][late]))
         rows.append([f"{code:03b}", aux, f"{figures['iip3_dbm']:.3f}", f"{figures['iip3_low_dbm']:.3f}",
-                     f"{figures['iip3_high_dbm']:.3f}", f"{vba_mv:.2f}"])
-
-    # a code that did not reach the pins would leave vba where code 100 has it
-    levels = [float(row[5]) for row in rows if row[1] == 1]
-    if min(np.diff(sorted(levels))) < 1.0:
-        raise CurveError(f"vba does not step with the shift code: {levels} mV")
+                     f"{figures['iip3_high_dbm']:.3f}", f"{vba_mv(folder):.2f}"])
+    check_code_steps([float(row[5]) for row in rows if row[1] == 1])
     command = (f"signoff sim {CONFIG} iip3 --corner tt --samples 0 "
                f"--at shift_code=N (0 to 7), and --at aux=0 at the default code")
     return ["code", "aux_en", "iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "vba_mv"], rows, command, seconds

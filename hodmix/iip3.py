@@ -116,7 +116,8 @@ def if_bins(plan):
     return cycles
 
 
-def measure(record, plan=Plan()):
+def intercepts(record, plan=Plan()):
+    """IIP3 and floor margin of each side, without holding the margins to the plan."""
     record = clean_time(record, plan)
     cycles = if_bins(plan)
     first, last = plan.starts
@@ -151,6 +152,11 @@ def measure(record, plan=Plan()):
         result[f"floor_margin_{side}_db"] = margin
         result[f"im3_{side}_dbv"] = 20 * math.log10(im3)
         result[f"iip3_{side}_dbm"] = plan.pin_dbm + 20 * math.log10(fund / im3) / 2
+    return result
+
+
+def measure(record, plan=Plan()):
+    result = intercepts(record, plan)
     for side in ("low", "high"):
         if result[f"floor_margin_{side}_db"] < plan.floor_margin:
             raise MeasurementError(
@@ -160,7 +166,7 @@ def measure(record, plan=Plan()):
     return result
 
 
-def _plan_from(args):
+def plan_from(args):
     return Plan(pin_dbm=args.pin, if_tones=tuple(args.tones), window=args.window,
                 starts=tuple(args.starts), settle_nodes=tuple(args.settle))
 
@@ -174,7 +180,7 @@ def _print(result, prefix=""):
     print(f"{prefix}floor_margin_{high_mhz}_db = {min(result['floor_margin_high_db'], 999):.1f}")
 
 
-def main(argv=None):
+def argument_parser():
     parser = argparse.ArgumentParser(prog="python3 -m hodmix.iip3")
     parser.add_argument("records", nargs="+", help="the record, or with --gain the aux-on then aux-off records")
     parser.add_argument("--gain", action="store_true", help="print the IIP3 step between two records")
@@ -187,8 +193,12 @@ def main(argv=None):
     parser.add_argument("--window", type=float, default=100e-9)
     parser.add_argument("--starts", type=float, nargs=2, default=[200e-9, 300e-9])
     parser.add_argument("--settle", nargs="*", default=["vbm", "vba", "fold_p", "fold_n"])
-    args = parser.parse_args(argv)
-    plan = _plan_from(args)
+    return parser
+
+
+def main(argv=None):
+    args = argument_parser().parse_args(argv)
+    plan = plan_from(args)
     paths = [os.path.join(args.dir, record) for record in args.records]
     try:
         if args.agree:

@@ -75,6 +75,9 @@ blocks are not drawn. Conversion gain is the differential IF amplitude at
 | Solver agreement of the IM3 products, a project row | <= 0.5 dB | 0.048 (tt) and 0.104 dB (ff_cold) | tt, ff_cold | extracted, tolerance | met |
 | Core transconductance, LO held, a row of hodmix_core | >= 4.5 mS | 4.80 to 5.58 mS | ss_cold | extracted core, core_gm | met |
 
+With 5 % more bench current (`--at ibias_scale=1.05`) the mix bench at tt on
+the extracted core reads 12.03 mW, over the 12 mW power limit.
+
 The whole-mixer figures above are from single bench runs. CI runs them all
 again through `signoff run signoff/hodmix.toml`, and `doc/datasheet.md` gives
 every row at each corner from a recorded run of that command. Crossings outside the CI
@@ -140,17 +143,28 @@ The copy there is a run of commit 8aa0da0 on a clean clone:
 The curves run outside CI from `signoff/datasheet/hodmix_datasheet.toml`,
 which includes `signoff/hodmix.toml`, three runs at a time. The benches take
 the shift code from the parameter shift_code (4, code 100, unless given), so
-`--at shift_code=N` runs another code.
+`--at shift_code=N` runs another code. Every deck that drives its own
+reference current scales it by ibias_scale (1 unless given), so
+`--at ibias_scale=1.05` runs with 5 % more bench current.
 
 | Target | Runs | Output | CPU time |
 |---|---|---|---|
 | make curve-iip3 | iip3 at tt for codes 000 to 111, and with aux_en low at code 100 | doc/data/iip3_code.csv | 1289 s |
 | make curve-gain | mix at tt, -40, 0, 27, 85 and 125 C at 1.62, 1.8 and 1.98 V | doc/data/gain_temperature.csv | 589 s |
 | make curve-s11 | s11_sweep, 2.30 to 2.60 GHz, at the five corners | doc/data/s11_sweep.csv | 21 s |
+| make code-scan | iip3 for codes 000 to 111 at the five corners; `SCAN_CORNERS=ff_cold` runs one corner | doc/data/code_scan.csv, code_scan.md | about 2 CPU hours |
 
 `make curves` runs all three. The gain sweep also shows the fold cascode
 margin below its 0.15 V at tt outside the CI corners: 0.099 V at 1.62 V and
 27 C, down to -0.081 V at 1.62 V and 125 C, and 0.020 V at 1.8 V and 125 C.
+
+The code scan writes one row for each corner and code, with the IIP3, both
+floor margins, vba and the commit that the run started from. A run that gives
+no IIP3 (IM3 too close to the window floor, for example) keeps its row with
+the reason, and the target then exits non-zero. `code_scan.md` gives each
+corner's best code and whether code 100 lies within one step of it. A corner
+where any code has no figure is not judged, and a corner run alone replaces
+only its own rows. The whole scan has not been run yet.
 
 ## Core layout
 
