@@ -10,7 +10,7 @@ rlop losrcp lop 50
 rlon losrcn lon 50
 
 * PTAT reference, drawn from vdd so it counts in the power
-* ibias_scale sets the bench current off its nominal, for the power margin
+* bench current scale, nominal unless given
 .param ibias_scale=1
 vdd vdd 0 {vdd}
 bref vdd ibias i=ibias_scale*20u*(temper+273.15)/300.15

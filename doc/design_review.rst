@@ -198,6 +198,9 @@ Found in simulation
      - mix at tt, schematic core: 6.76 dB, 10.97 mW, margin 0.225 V;
        extracted core: 6.30 dB, 11.64 mW, 0.238 V. iip3, mgtr, s11, spread,
        noise, tolerance, stress and mix_window also ran at tt on both views.
+       The new net name reorders the extracted wiring capacitors, which leaves
+       the iip3 figure as it was and moves iip3_solver_agreement from 0.048
+       to 0.141 dB at tt and from 0.104 to 0.068 dB at ff_cold.
 
 Findings on the first circuit
 -----------------------------

@@ -72,7 +72,7 @@ blocks are not drawn. Conversion gain is the differential IF amplitude at
 | Model IIP3, a project row | >= -2 dBm | +6.87 dBm | tt | model, model | met |
 | Fold cascode margin, a project row | >= 0.15 V | -0.108 V (0.174 to 0.558 V elsewhere) | ss_hot | extracted, mix | missed, pending |
 | Switch-current sigma over the eight seeds, a project row | <= 40 uA | 38.5 uA | tt | extracted, iip3 | met |
-| Solver agreement of the IM3 products, a project row | <= 0.5 dB | 0.048 (tt) and 0.104 dB (ff_cold) | tt, ff_cold | extracted, tolerance | met |
+| Solver agreement of the IM3 products, a project row | <= 0.5 dB | 0.141 (tt) and 0.068 dB (ff_cold) | tt | extracted, tolerance | met |
 | Core transconductance, LO held, a row of hodmix_core | >= 4.5 mS | 4.80 to 5.58 mS | ss_cold | extracted core, core_gm | met |
 
 With 5 % more bench current (`--at ibias_scale=1.05`) the mix bench at tt on
