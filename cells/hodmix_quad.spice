@@ -2,18 +2,18 @@
 
 .subckt hodmix_quad vdd vss fold_p fold_n lo_p lo_n ifp ifn vblp vbln
 
-* switches, 1 mA each side at gm/Id near 6.6 (gm 6.7 mS)
-xsw_pp ifp gate_p fold_p vdd sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14
-+ ad=10.15 as=11.6 pd=74.06 ps=84.64
-xsw_pn ifn gate_n fold_p vdd sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14
-+ ad=10.15 as=11.6 pd=74.06 ps=84.64
-xsw_np ifp gate_n fold_n vdd sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14
-+ ad=10.15 as=11.6 pd=74.06 ps=84.64
-xsw_nn ifn gate_p fold_n vdd sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14
-+ ad=10.15 as=11.6 pd=74.06 ps=84.64
+* switches, 5 um fingers, gm 5.5 mS at 0.9 mA (tt, gates held)
+xsw_pp ifp gate_p fold_p vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=10
++ ad=7.25 as=8.7 pd=52.9 ps=63.48
+xsw_pn ifn gate_n fold_p vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=10
++ ad=7.25 as=8.7 pd=52.9 ps=63.48
+xsw_np ifp gate_n fold_n vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=10
++ ad=7.25 as=8.7 pd=52.9 ps=63.48
+xsw_nn ifn gate_p fold_n vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=10
++ ad=7.25 as=8.7 pd=52.9 ps=63.48
 
-* LO coupling, 1 pF: 13 times the 75 fF gate of an on switch, so the gate is
-* an RF ground for the fold node and swings 1.7 V peak to peak at 1.8 V.
+* LO coupling, 1 pF: 21 times the 47 fF gate of an on switch at tt, so the gate is
+* an RF ground for the fold node.
 * The bottom plate (c1) goes on the buffer side, so its substrate capacitance
 * loads the buffer and not the gate.
 xcc_p gate_p lo_p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

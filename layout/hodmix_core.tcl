@@ -5,7 +5,7 @@ set mt_w 20;    set mt_l 0.15;  set mt_nf 10
 set at_w 46;    set at_l 0.15;  set at_nf 23
 set src_w 320;  set src_l 0.5;  set src_nf 32
 set cas_w 140;  set cas_l 0.15; set cas_nf 14
-set sw_w 70;    set sw_l 0.15;  set sw_nf 14
+set sw_w 50;    set sw_l 0.15;  set sw_nf 10
 set dc_side 30; set dc_count 3
 set shunt_side 16.4
 set couple_side 30

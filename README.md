@@ -28,7 +28,7 @@ schematics.
 |---|---|
 | hodmix_gm | MT 20/0.15 and AT 46/0.15 per side, DC block, 0.55 pF shunt MIM, 113 ohm termination to vbm, AT gate coupled from the MT gate and biased from vba |
 | hodmix_fold | PMOS fold source 320/0.5 under a 140/0.15 cascode, 1.85 mA per side at 27 C |
-| hodmix_quad | four PMOS switches 70/0.15, 1 pF LO coupling, 3 kohm gate returns to vblp and vbln |
+| hodmix_quad | four PMOS switches 50/0.15, 1 pF LO coupling, 3 kohm gate returns to vblp and vbln |
 | hodmix_load | 500 ohm res_high_po and 0.3 pF MIM on each IF output, 0.3 mA NMOS bleed sink |
 | hodmix_bias | MT, AT, fold and bleed replicas fed from ibias, 3-bit shift string, aux_en switch, fold cascode bias vbc from one pfet diode, switch-gate bias vbl from a switch replica under a PTAT drop |
 | hodmix_lobuf | two identical two-stage inverter chains, 270 ohm gate resistors, cross-coupled neutralisation MIMs |
