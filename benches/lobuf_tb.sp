@@ -28,21 +28,19 @@ xbuf vdd 0 lop lon lo_p lo_n hodmix_lobuf
 * The MIM bottom plate (c1, metal3) is on lo_p, so its substrate
 * capacitance loads the buffer and not the switch gate.
 cw_lo_p lo_p 0 20f
-xcc_p1 g_p lo_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcc_p2 g_p lo_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xsw_p1 sw_d g_p sw_s nw sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-xsw_p2 sw_d g_p sw_s nw sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xcc_p g_p lo_p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xsw_p1 sw_d g_p sw_s nw sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xsw_p2 sw_d g_p sw_s nw sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 cw_g_p g_p 0 10f
-xrb_p g_p bl 0 sky130_fd_pr__res_high_po w=1.41 l=11.82
+xrb_p g_p bl 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
 
 * quad gate network, lo_n side
 cw_lo_n lo_n 0 20f
-xcc_n1 g_n lo_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcc_n2 g_n lo_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xsw_n1 sw_d g_n sw_s nw sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-xsw_n2 sw_d g_n sw_s nw sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+xcc_n g_n lo_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xsw_n1 sw_d g_n sw_s nw sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xsw_n2 sw_d g_n sw_s nw sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 cw_g_n g_n 0 10f
-xrb_n g_n bl 0 sky130_fd_pr__res_high_po w=1.41 l=11.82
+xrb_n g_n bl 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
 
 .save v(vdd) i(vdd) v(bl) v(lop) v(lon) v(lo_p) v(lo_n) v(g_p) v(g_n)
 
@@ -59,7 +57,7 @@ let tstep = lo_period/400
 tran $&tstep $&tstop
 
 * A failed measure keeps what the name held, so each starts at a sentinel.
-set measures = ( vsup i_avg t_lop_r t_lop_f t_lon_r t_lon_f t_p_r t_p_f t_p_r2 t_n_r t_n_f t_n_f2 t_x_r t_x_f v_x_r p10_r p90_r p90_f p10_f n10_r n90_r n90_f n10_f gp_max gp_min gn_max gn_min gp_peak gn_dip lp_max lp_min ln_max ln_min )
+set measures = ( vsup i_avg t_lop_r t_lop_f t_lon_r t_lon_f t_p_r t_p_f t_p_r2 t_n_r t_n_f t_n_f2 t_x_r t_x_f v_x_r p10_r p90_r p90_f p10_f n10_r n90_r n90_f n10_f gp_max gp_min gn_max gn_min gp_peak gn_dip lp_max lp_min ln_max ln_min gp10_r gp90_r gp90_f gp10_f gn10_r gn90_r gn90_f gn10_f )
 let sentinel = -999
 foreach name $measures
   let $name = sentinel
@@ -109,6 +107,20 @@ meas tran gp_min min v(g_p) from=$&t0 to=$&t1
 meas tran gn_max max v(g_n) from=$&t0 to=$&t1
 meas tran gn_min min v(g_n) from=$&t0 to=$&t1
 
+* 10 to 90 % edges at the switch gates, of each gate's own swing
+let gp10 = gp_min + 0.1*(gp_max - gp_min)
+let gp90 = gp_min + 0.9*(gp_max - gp_min)
+let gn10 = gn_min + 0.1*(gn_max - gn_min)
+let gn90 = gn_min + 0.9*(gn_max - gn_min)
+meas tran gp10_r when v(g_p)=$&gp10 rise=1 td=$&t0
+meas tran gp90_r when v(g_p)=$&gp90 rise=1 td=$&gp10_r
+meas tran gp90_f when v(g_p)=$&gp90 fall=1 td=$&t0
+meas tran gp10_f when v(g_p)=$&gp10 fall=1 td=$&gp90_f
+meas tran gn10_r when v(g_n)=$&gn10 rise=1 td=$&t0
+meas tran gn90_r when v(g_n)=$&gn90 rise=1 td=$&gn10_r
+meas tran gn90_f when v(g_n)=$&gn90 fall=1 td=$&t0
+meas tran gn10_f when v(g_n)=$&gn10 fall=1 td=$&gn90_f
+
 * The first LO edges after the operating point throw g_p above and g_n
 * below their running range, before the coupling capacitors charge up.
 meas tran gp_peak max v(g_p) from=0 to=$&t1
@@ -134,6 +146,13 @@ let fall_n_ps = (n10_f - n90_f)*1e12
 let edge_p = (rise_p_ps gt fall_p_ps)*rise_p_ps + (rise_p_ps le fall_p_ps)*fall_p_ps
 let edge_n = (rise_n_ps gt fall_n_ps)*rise_n_ps + (rise_n_ps le fall_n_ps)*fall_n_ps
 let edge_max_ps = (edge_p gt edge_n)*edge_p + (edge_p le edge_n)*edge_n
+let gate_rise_p_ps = (gp90_r - gp10_r)*1e12
+let gate_fall_p_ps = (gp10_f - gp90_f)*1e12
+let gate_rise_n_ps = (gn90_r - gn10_r)*1e12
+let gate_fall_n_ps = (gn10_f - gn90_f)*1e12
+let gate_edge_p = (gate_rise_p_ps gt gate_fall_p_ps)*gate_rise_p_ps + (gate_rise_p_ps le gate_fall_p_ps)*gate_fall_p_ps
+let gate_edge_n = (gate_rise_n_ps gt gate_fall_n_ps)*gate_rise_n_ps + (gate_rise_n_ps le gate_fall_n_ps)*gate_fall_n_ps
+let gate_edge_max_ps = (gate_edge_p gt gate_edge_n)*gate_edge_p + (gate_edge_p le gate_edge_n)*gate_edge_n
 let duty_p_pct = 100*(t_p_f - t_p_r)/(t_p_r2 - t_p_r)
 let duty_n_pct = 100*(t_n_r - t_n_f)/(t_n_f2 - t_n_f)
 let offset_r = t_x_r - (t_p_r + t_n_f)/2
@@ -158,6 +177,7 @@ let gate_start_min_v = gn_dip
 print measures_failed
 print power_mw
 print rise_p_ps fall_p_ps rise_n_ps fall_n_ps edge_max_ps
+print gate_rise_p_ps gate_fall_p_ps gate_rise_n_ps gate_fall_n_ps gate_edge_max_ps
 print lo_swing_pct duty_p_pct duty_n_pct
 print cross_offset_ps cross_level_pct skew_ps delay_ps
 print gate_pp_p_v gate_pp_n_v gate_pp_v gate_mid_p_mv gate_mid_n_mv
