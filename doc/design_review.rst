@@ -325,13 +325,13 @@ its findings.
        steady state at ff_cold and 1.98 V. The stress post read only the
        gate pairs.
      - medium
-     - The stress post now reads V_DS, V_DB and V_SB as well. The overshoot
-       is the Miller kick of the stage-2 input edge and was not fixed,
-       because a smaller kick costs edge rate and power
-       (doc/notes/device-voltages.md).
-     - ``make stress CORNER=ff_cold TEMP=-40 VDD=1.98``: V_DS at most
-       2.055 V at the start and 2.016 V in steady state on the stage-2
-       devices, at most 1.980 V on every other MOS. tests/test_stress.py
+     - The stress post now reads V_DS, V_DB and V_SB as well. The buffer
+       now holds its nodes inside the rails with 10 kohm across each
+       complementary pair and takes the stage-2 kick back with MIMs to the
+       other chain's stage-1 output (doc/notes/device-voltages.md).
+     - ``make stress CORNER=ff_cold TEMP=-40 VDD=1.98`` with the 50 um
+       switches: V_DS at most 1.977 V on the buffer, V_GS, V_GD and V_DS at
+       most 1.981 V on every MOS, start included. tests/test_stress.py
        checks the new pairs.
    * - R5
      - The neutralisation holds only for the specified LO drive. At ff_cold
@@ -339,11 +339,10 @@ its findings.
        stage-1 gate reaches 2.001 V and the pin 2.029 V. A 10 ps skew also
        leaves both switch gates above vbl for about 21 ps per crossing.
      - low
-     - None. The LO drive is specified as complementary 50 ohm sources with
-       40 ps edges. The datasheet will give the skew and source impedance
-       under which the 1.98 V rating holds.
-     - The reviewer's LO buffer deck. The effect of skew on the cascode
-       margin was not run.
+     - The pin neutralisation was removed with R6. The LO drive is
+       specified as complementary 50 ohm sources with 40 ps edges.
+     - The reviewer's LO buffer deck, not run again on the new buffer. The
+       effect of skew on the cascode margin was not run.
    * - R6
      - With the neutralisation caps the lop pin shows a negative real input
        impedance at 2.44 GHz: -52 to -240 ohm at ff_cold and -122 to
@@ -351,9 +350,10 @@ its findings.
        +204 ohm without the caps. Into 50 ohm the reflection stays at 1.001
        to 1.010.
      - low
-     - None. The datasheet will require an LO source of 50 ohm or less.
-       Stability with a divider of higher output impedance was not run.
-     - The reviewer's LO buffer deck.
+     - The caps were removed. Each pin now sees only its gate resistor and
+       its own stage-1 gate (doc/notes/lo-port.md).
+     - Row lo_input_passive (lo_port bench, 2.3 to 2.6 GHz): 265.8 to
+       557.5 ohm over the five corners on the extracted core.
    * - R7
      - signoff/pending, the README and doc/notes/fold-cascode-headroom.md
        held figures of earlier circuits (margin, sigma(I_sw), power,

@@ -31,7 +31,7 @@ schematics.
 | hodmix_quad | four PMOS switches 50/0.15, 1 pF LO coupling, 3 kohm gate returns to vblp and vbln |
 | hodmix_load | 500 ohm res_high_po and 0.3 pF MIM on each IF output, 0.3 mA NMOS bleed sink |
 | hodmix_bias | MT, AT, fold and bleed replicas fed from ibias, 3-bit shift string, aux_en switch, fold cascode bias vbc from one pfet diode, switch-gate bias vbl from a switch replica under a PTAT drop |
-| hodmix_lobuf | two identical two-stage inverter chains, 270 ohm gate resistors, cross-coupled neutralisation MIMs |
+| hodmix_lobuf | two identical two-stage inverter chains, 270 ohm gate resistors, 10 kohm across each complementary pair, stage-2 neutralisation MIMs to the other chain |
 | hodmix_core, hodmix | wiring only |
 
 ## Ports of hodmix
@@ -58,18 +58,19 @@ blocks are not drawn. Conversion gain is the differential IF amplitude at
 
 | Row | Limit | Figure | Worst corner | Netlist, bench | Status |
 |---|---|---|---|---|---|
-| Conversion gain, typical | >= 3 dB | 6.30 dB | tt | extracted, mix | met |
+| Conversion gain, typical | >= 3 dB | 6.31 dB | tt | extracted, mix | met |
 | Conversion gain | >= 3 dB | 4.68 to 7.03 dB | ff_cold | extracted, mix | met |
 | IIP3 | >= -2 dBm | +2.18 to +7.46 dBm | ff_cold | extracted, iip3 | met |
 | IIP3, eight mismatch seeds | >= -2 dBm | +5.87 to +6.97 dBm | tt | extracted, iip3 | met |
 | MGTR step (AT biased against AT gates at vss) | >= 6 dB | 2.35 dB (+6.40 against +4.05 dBm) | tt | schematic, mgtr | missed, pending |
 | S11, 2.40 to 2.48 GHz | <= -8 dB | -14.7 to -26.4 dB | ss_hot | extracted, s11 | met |
 | Gain spread over supply and temperature | <= 3 dB | 0.75 to 2.50 dB | ss_hot | extracted, spread | met |
-| Power, LO buffer and bias included | <= 12 mW | 11.64 mW | tt | extracted, mix | met |
+| Power, LO buffer and bias included | <= 12 mW | 11.22 mW | tt | extracted, mix | met |
 | IIP3, stretch | >= +5 dBm | +2.18 dBm | ff_cold | extracted, iip3 | missed (stretch) |
 | DSB noise figure, an estimate from .noise with the switches static | <= 14 dB | 16.8 dB | tt | extracted, noise | missed (stretch) |
 | Model IIP3 against transistors | <= 1.5 dB | 0.53 dB (model +6.87, transistors +6.34 dBm) | tt | model and extracted, model | met |
 | Model IIP3, a project row | >= -2 dBm | +6.87 dBm | tt | model, model | met |
+| LO input real part, 2.3 to 2.6 GHz, a project row | >= 0 ohm | 265.8 to 557.5 ohm | ss_cold | extracted, lo_port | met |
 | Fold cascode margin, a project row | >= 0.15 V | -0.108 V (0.174 to 0.558 V elsewhere) | ss_hot | extracted, mix | missed, pending |
 | Switch-current sigma over the eight seeds, a project row | <= 40 uA | 38.5 uA | tt | extracted, iip3 | met |
 | Solver agreement of the IM3 products, a project row | <= 0.5 dB | 0.048 (tt) and 0.104 dB (ff_cold) | tt, ff_cold | extracted, tolerance | met |
@@ -201,12 +202,13 @@ machine while other runs shared its cores:
 | s11 | extracted | .ac, 17 points | 3 s |
 | spread | extracted | four 70 ns transients | 135 to 142 s |
 | noise | extracted | two .noise and two .ac points | 4 s |
+| lo_port | extracted | five 12 ns transients, a DC sweep and two .ac sweeps | 42 s |
 | tolerance | extracted | the iip3 run, then at half the step and a tenth of reltol | 474 s |
 | mgtr | schematic | two 300 ns two-tone transients | 67 s |
 
 A whole `signoff run` holds 5 mix, 13 iip3 (eight of them mismatch seeds),
-1 mgtr, 5 s11, 3 spread, 1 noise, 2 tolerance and 1 model runs, and the
-faults check repeats the rows that the two circuit faults must fail. The model
+1 mgtr, 5 s11, 3 spread, 1 noise, 5 lo_port, 2 tolerance and 1 model runs,
+and the faults check repeats the rows that the two circuit faults must fail. The model
 bench (the mixer's two-tone, the held-LO fit and the model's two-tone) took
 about 230 s of CPU at tt. The CI run on a clean clone with an empty HOME
 (`.ci/run`, pytest and both configurations) took 19.6 minutes of wall time and

@@ -1,0 +1,98 @@
+# LO port impedance
+
+Each LO pin drives one stage-1 inverter of hodmix_lobuf through a 270 ohm
+gate resistor, and nothing else in the buffer connects to a pin. Behind the
+resistor the pin sees about 17 fF of gate, whose Miller current lags the gate
+voltage, so the real part of the pin impedance stays close to the
+resistor's. The row lo_input_passive holds the smallest real part at or above
+zero from 2.3 to 2.6 GHz at every corner, so a passive LO source of any
+impedance cannot make the port oscillate in that band.
+
+## Bench
+
+`benches/lo_port.sp` drives the whole mixer from the usual fixture and takes
+each pin's voltage over the current from its own 50 ohm source in two ways:
+
+- Small signal: .ac from 2.3 to 2.6 GHz, 31 points, with both pins biased at
+  the level that puts the buffer output at mid-supply (the chains' switching
+  point, where their gain is highest), first with the pins in antiphase and
+  then in phase. The port is symmetric between lop and lon, so these are its
+  two eigenmodes, and a real part at or above zero in both makes it passive.
+- Large signal: a transient at 2.30, 2.375, 2.45, 2.525 and 2.60 GHz with the
+  LO running from its 50 ohm sources, 8 periods after 8 ns, at the LO
+  fundamental.
+
+`re_min_ohm` is the worst of them all, and the bench also prints
+`re_small_diff_ohm`, `re_small_common_ohm`, `re_small_ohm`, `re_large_ohm` and
+the bias `lo_bias_v`. It took 42 CPU s at tt on the extracted core.
+
+## Cause
+
+The first buffer had MIMs from mid_p to lon and from mid_n to lop, to cancel
+the LO edge's kick into the stage-1 outputs. With the pins in antiphase, mid_p
+is an amplified and delayed copy of lon, so the MIM's current from lon is set
+by lon against a late, larger copy of itself. The delay turns part of that
+current against the pin voltage, which reads as a negative conductance, and
+it was largest at the switching point, where the gain is highest.
+
+| Run (extracted core) | re_small_diff_ohm | re_small_common_ohm | re_large_ohm |
+|---|---|---|---|
+| tt, 70 um switches | -1040.8 | 643.9 | -125.4 |
+| ff_cold, 70 um switches | -1499.2 | 487.1 | -51.0 |
+| tt, 50 um switches | -1047.9 | 639.3 | -126.0 |
+
+## Fix
+
+The pin MIMs are gone. The stage-1 kick is now held inside the rails by
+10 kohm between mid_p and mid_n and between lo_p and lo_n, and the stage-2
+kick is cancelled by MIMs between each output and the other chain's stage-1
+output (doc/notes/device-voltages.md). No termination was needed, so the LO
+source delivers only the gate charge.
+
+## Figures
+
+lo_port bench, `signoff sim signoff/hodmix.toml lo_port --corner CORNER`, on
+the extracted core and with `--schematic`, 50 um switches:
+
+| Corner | re_small_diff_ohm | re_small_common_ohm | re_large_ohm | re_min_ohm, extracted | re_min_ohm, schematic |
+|---|---|---|---|---|---|
+| tt | 516.2 | 565.5 | 481.5 | 481.5 | 477.2 |
+| ss_cold | 274.6 | 265.8 | 524.1 | 265.8 | 265.8 |
+| ss_hot | 624.4 | 676.9 | 557.5 | 557.5 | 551.2 |
+| ff_cold | 446.3 | 496.7 | 407.6 | 407.6 | 405.9 |
+| ff_hot | 472.0 | 504.1 | 432.0 | 432.0 | 429.8 |
+
+The first three columns are from the extracted runs. With the earlier
+70 um switches the same buffer gives 484.0 ohm at tt (extracted core) and
+479.5 ohm (schematic). The port's conductance is small, 16 to 50 uS in both
+modes in scratch .ac runs at tt, ss_cold and ff_cold, and the 270 ohm gate
+resistor sets most of the real part. Its margin is that of a resistor, not of
+a cancellation.
+
+## Buffer figures
+
+The buffer testbench (`benches/lobuf_tb.sp`, lobuf_block, schematic, the
+50 um quad's gate network as load):
+
+| Corner | Power, mW | Switch-gate edge, ps | Duty of lo_p, % | Gate swing, V pp | lo_p swing, % of vdd |
+|---|---|---|---|---|---|
+| tt | 3.11 | 60.1 | 49.6 | 1.57 | 94.9 |
+| ss_cold | 2.17 | 78.8 | 51.5 | 1.42 | 93.2 |
+| ss_hot | 2.35 | 86.7 | 47.8 | 1.40 | 92.3 |
+| ff_cold | 4.06 | 46.6 | 50.4 | 1.74 | 96.1 |
+| ff_hot | 4.24 | 60.0 | 49.3 | 1.70 | 95.8 |
+
+The earlier buffer took 3.44 mW at tt in the testbench as it was then, with
+the 70 um switches as load. The crossings of lo_p and lo_n stay within 0.4 ps of the midpoint
+of their own edges at every corner. The duty spread over the corners is wider
+than the earlier buffer's 48.9 to 51.0 %. A scratch run with the earlier
+6/18 um stage 1 gave 48.8 to 51.6 %, but it needed 5 kohm between mid_p and
+mid_n and 3.53 mW at tt to stay inside the rails.
+
+The whole mixer at tt (mix bench) gives 6.31 dB and 11.22 mW on the extracted
+core, against 6.30 dB and 11.64 mW in the README's results for the earlier
+buffer and quad. The
+schematic run of the mix bench fails on its cascode probe, which names an
+extracted net, so a copy of the deck without that probe was run on the
+schematic: 6.83 dB and 10.63 mW, against 6.79 dB and 10.83 mW for the earlier
+buffer and quad.
