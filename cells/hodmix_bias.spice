@@ -7,46 +7,45 @@
 * cold) to 0.81 V (ff, hot). At L = 4 the gate on ibias was too slow to settle.
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
-* 1.85 mA / 16 over 20 uA, 2 % up for its lower V_DS
+* 116 uA, 2 % up for its lower V_DS
 xsink_fold vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=70.86 l=2 nf=12
 + ad=10.27 as=11.99 pd=74.34 ps=86.73
 * cascode bias sink, ratio 4
 xsink_casc vbc ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8
 + ad=6.96 as=8.7 pd=50.32 ps=62.9
 
-* fold source replica, 2 of the source's 32 fingers under 1/16 of its cascode
-* 1:16 rather than 1:8 saves 116 uA. Its offset scales I_fold and every feed
-* alike, so it moves I_sw by a fraction of I_sw only.
-xfold_src fold_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2
-+ ad=2.9 as=5.8 pd=20.58 ps=41.16
-xfold_casc vbp vbc fold_mid vdd sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 nf=1
-+ ad=2.538 as=2.538 pd=18.08 ps=18.08
+* fold source replica, 4 of the source's 56 fingers under 1/14 of its cascode
+* Its offset scales I_fold and every feed alike, so it moves I_sw by a
+* fraction of I_sw only.
+xfold_src fold_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74
+xfold_casc vbp vbc fold_mid vdd sky130_fd_pr__pfet_01v8 w=8.57 l=0.15 nf=1
++ ad=2.485 as=2.485 pd=17.72 ps=17.72
 
 * cascode bias
-* vbc = vdd - V_SG of one short pfet at 7 times the cascode's density: its
+* vbc = vdd - V_SG of one short pfet at 5 times the cascode's density: its
 * extra overdrive, less the cascode's body effect, is the fold source's V_SD,
 * and it follows the source's V_dsat across process.
-xcasc_diode vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 nf=1
-+ ad=0.261 as=0.261 pd=2.38 ps=2.38
+xcasc_diode vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1
++ ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * PMOS feeds, gates on vbp, cascodes below the fold cascode's density
 
-* MT replica, 4 of the MT's 10 fingers
-* Its threshold offset moves I_MT on both sides at once, so it sets most of
-* sigma(I_sw): one finger gave 55 uA over the iip3 bench's eight seeds at tt,
-* four give 23 uA.
-* The feed runs 5 % above 4 x 80 uA for the diode's higher V_DS.
+* MT replica, 2 of the MT's 4 fingers
+* Its threshold offset moves I_MT on both sides at once, so it adds to
+* sigma(I_sw) in proportion to I_MT.
+* The feed runs 5 % above 2 x 80 uA for the diode's higher V_DS.
 xmain_src main_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56.2 l=0.5 nf=8
 + ad=8.149 as=10.19 pd=58.52 ps=73.15
-xmain_casc vbm vbc main_mid vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4
-+ ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmain_diode vbm vbm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4
-+ ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmain_casc vbm vbc main_mid vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmain_diode vbm vbm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* bleed replica, one 10 um finger of the sink (1:6)
+* bleed replica, one 10 um finger of the sink (1:14)
 * 53.5 uA, above 50 uA for the diode's V_DS near 0.78 V against the sink's 0.35 V
-xbleed_src bleed_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.97 l=0.5 nf=1
-+ ad=2.601 as=2.601 pd=18.52 ps=18.52
+xbleed_src bleed_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=17.94 l=0.5 nf=2
++ ad=2.601 as=5.203 pd=18.52 ps=37.04
 xbleed_casc vbn vbc bleed_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbleed_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1
@@ -55,8 +54,8 @@ xbleed_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1
 * AT replica feed, 25 uA
 * aux_en switches the feed's gate, not its current path, so no switch drop
 * enters the ratio.
-xaux_src aux_mid aux_gate vdd vdd sky130_fd_pr__pfet_01v8 w=3.94 l=0.5 nf=1
-+ ad=1.143 as=1.143 pd=8.46 ps=8.46
+xaux_src aux_mid aux_gate vdd vdd sky130_fd_pr__pfet_01v8 w=7.88 l=0.5 nf=2
++ ad=1.143 as=2.285 pd=8.46 ps=16.92
 xaux_casc vba vbc aux_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xaux_gate_pass aux_gate aux_en vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1

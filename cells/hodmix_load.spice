@@ -2,22 +2,22 @@
 
 .subckt hodmix_load ifp ifn vbn vss
 
-* 500 ohm: R_L carries 0.7 mA, so the IF common mode sits near 0.35 V
-xrl_p ifp vss vss sky130_fd_pr__res_high_po w=5.73 l=7.5
-xrl_n ifn vss vss sky130_fd_pr__res_high_po w=5.73 l=7.5
+* 600 ohm, the most that keeps the IF pole above 100 MHz at ss_hot
+xrl_p ifp vss vss sky130_fd_pr__res_high_po w=5.73 l=9.9
+xrl_n ifn vss vss sky130_fd_pr__res_high_po w=5.73 l=9.9
 
-* 0.3 pF, pole near 127 MHz with the 2 pF output load and wiring
-xcl_p ifp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcl_n ifn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 0.13 pF, kept small for the pole
+xcl_p ifp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcl_n ifn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* bleed sinks, 0.3 mA each
+* bleed sinks, 0.71 mA each, so R_L carries the other 0.58 mA
 * The sink's output conductance is curved near V_DS(sat) and sets IM3 at the
-* IF. At 0.5 mA and 0.25 V it held the mixer near 0 dBm, so we run it at
-* 0.3 mA and let the common mode rise to 0.35 V.
-xbl_p ifp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6
-+ ad=8.7 as=11.6 pd=61.74 ps=82.32
-xbl_n ifn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6
-+ ad=8.7 as=11.6 pd=61.74 ps=82.32
+* IF. At 0.25 V it held the mixer near 0 dBm, so the common mode is held
+* near 0.35 V at tt.
+xbl_p ifp vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14
++ ad=20.3 as=23.2 pd=144.1 ps=164.6
+xbl_n ifn vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14
++ ad=20.3 as=23.2 pd=144.1 ps=164.6
 
 * wire-load estimates, to be removed when the load is drawn
 cw_ifp ifp vss 20f

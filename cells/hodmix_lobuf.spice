@@ -3,16 +3,16 @@
 .subckt hodmix_lobuf vdd vss lop lon lo_p lo_n
 
 * lop chain
-xn1_p mid_p lop_g vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ a third of stage 2, so each pin sees about 17 fF
-xp1_p mid_p lop_g vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=4 ad=1.305 as=1.958 pd=10.16 ps=15.24 $ 3x n, duty near 50 % at tt
-xn2_p lo_p mid_p vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=4 ad=1.218 as=1.827 pd=9.56 ps=14.34 $ switch-gate edges near 60 ps at tt
-xp2_p lo_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=25.8 l=0.15 nf=8 ad=3.741 as=4.676 pd=28.12 ps=35.15 $ rise matches the fall
+xn1_p mid_p lop_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ half of stage 2, for a fast mid edge
+xp1_p mid_p lop_g vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ 3x n, duty near 50 % at tt
+xn2_p lo_p mid_p vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54 $ fast switch-gate edges: each 30 % of drive moved the MGTR step by about 1 dB
+xp2_p lo_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=34.4 l=0.15 nf=8 ad=4.988 as=6.235 pd=36.72 ps=45.9 $ rise matches the fall
 
 * lon chain, a copy of the lop chain
-xn1_n mid_n lon_g vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-xp1_n mid_n lon_g vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=4 ad=1.305 as=1.958 pd=10.16 ps=15.24
-xn2_n lo_n mid_n vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=4 ad=1.218 as=1.827 pd=9.56 ps=14.34
-xp2_n lo_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=25.8 l=0.15 nf=8 ad=3.741 as=4.676 pd=28.12 ps=35.15
+xn1_n mid_n lon_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xp1_n mid_n lon_g vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+xn2_n lo_n mid_n vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+xp2_n lo_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=34.4 l=0.15 nf=8 ad=4.988 as=6.235 pd=36.72 ps=45.9
 
 * gate resistors, 270 ohm
 xrg_p lop lop_g vss sky130_fd_pr__res_high_po w=5.73 l=3
