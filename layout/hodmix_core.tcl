@@ -1,17 +1,17 @@
 # hodmix_core layout from the kit's device generators
 
 # sizes, as in cells/hodmix_gm.spice, hodmix_fold.spice and hodmix_quad.spice
-set mt_w 20;    set mt_l 0.15;  set mt_nf 10
-set at_w 46;    set at_l 0.15;  set at_nf 23
-set src_w 320;  set src_l 0.5;  set src_nf 32
-set cas_w 140;  set cas_l 0.15; set cas_nf 14
+set mt_w 8;     set mt_l 0.15;  set mt_nf 4
+set at_w 18;    set at_l 0.15;  set at_nf 9
+set src_w 560;  set src_l 0.5;  set src_nf 56
+set cas_w 120;  set cas_l 0.15; set cas_nf 12
 set sw_w 50;    set sw_l 0.15;  set sw_nf 10
 set dc_side 30; set dc_count 3
-set shunt_side 16.4
+set shunt_side 15
 set couple_side 30
 set lo_side 22.2
-set rt_w 5.73;  set rt_l 2.7;   set rt_count 2
-set rba_w 1.41; set rba_l 2.3
+set rt_w 5.73;  set rt_l 7.8;   set rt_count 1
+set rba_w 1.41; set rba_l 9.2
 set rbl_w 1.41; set rbl_l 11.8
 
 # drawing helpers, in um
