@@ -10,11 +10,14 @@ xcdc_n1 rfn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdc_n2 rfn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdc_n3 rfn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* L-match shunt, 0.47 pF
-* With the series Lm of 8.5 nH it steps the 50 ohm source up to R_t, which
+* L-match shunt, 0.36 pF
+* With the series Lm of 8.2 nH it steps the 50 ohm source up to R_t, which
 * gives back at the gate the gain that the small transconductor leaves out.
-xcsh_p gp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcsh_n gn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* The drawn gate node adds about 0.4 pF of MIM plate and wiring capacitance
+* (extracted), so this MIM is sized against the extraction and the schematic
+* alone is matched a little high in frequency.
+xcsh_p gp vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xcsh_n gn vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * termination, 650 ohm to vbm
 xrt_p gp vbm vss sky130_fd_pr__res_high_po w=5.73 l=7.8

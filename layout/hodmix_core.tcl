@@ -7,7 +7,7 @@ set src_w 560;  set src_l 0.5;  set src_nf 56
 set cas_w 120;  set cas_l 0.15; set cas_nf 12
 set sw_w 50;    set sw_l 0.15;  set sw_nf 10
 set dc_side 30; set dc_count 3
-set shunt_side 15
+set shunt_side 13
 set couple_side 30
 set lo_side 22.2
 set rt_w 5.73;  set rt_l 7.8;   set rt_count 1
