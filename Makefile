@@ -39,10 +39,10 @@ test: layout model
 	done
 
 # IIP3 split between the MGTR stage and the quad, the RF current share, the
-# stage against its drain termination and the switches against frequency,
-# fold capacitance and current, at typical
+# stage against its drain termination, the switches against frequency, fold
+# capacitance and current, and the mgtr runs with ideal bleed sinks, at typical
 split:
-	for bench in split_gm split_quad split_share split_drain split_switch; do \
+	for bench in split_gm split_quad split_share split_drain split_switch split_bleed; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --out build/$$bench || exit 1; \
 	done
 

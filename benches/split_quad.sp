@@ -1,27 +1,27 @@
 * hodmix split, quad: the mixer with its MGTR stage replaced by a linear transconductor of equal G_m
 
 .param f_lo=2.44e9 f_rf1=2.46e9 f_rf2=2.47e9 a_rf1=14.142m a_rf2=14.142m ac_rf=0 aux=1
-.param gm_lin=6.25m i_gm=0.825m
+.param gm_lin=2.8m i_gm=0.35m
 .include benches/fixture.spice
 .include cells/hodmix_fold.spice
 .include cells/hodmix_quad.spice
 
 * linear stand-in for hodmix_gm: the cell's passives, an ideal G_m(F) from
-* make size at typical, the MT and AT DC current (PTAT, as the bias gives it),
+* the tt operating point (2.86 mS at DC), the MT and AT DC current (PTAT),
 * and their gate and drain capacitance as plain capacitors
 .subckt linear_gm rfp rfn fold_p fold_n vbm vss
 cdc_p rfp gp 5.45p
 cdc_n rfn gn 5.45p
-csh_p gp vss 0.59p
-csh_n gn vss 0.59p
-rt_p gp vbm 100
-rt_n gn vbm 100
+csh_p gp vss 0.40p
+csh_n gn vss 0.40p
+rt_p gp vbm 650
+rt_n gn vbm 650
 gm_p fold_p vss gp vbm {gm_lin}
 gm_n fold_n vss gn vbm {gm_lin}
 bdc_p fold_p vss i={i_gm}*(temper+273.15)/300.15
 bdc_n fold_n vss i={i_gm}*(temper+273.15)/300.15
-cd_p fold_p vss 50f
-cd_n fold_n vss 50f
+cd_p fold_p vss 20f
+cd_n fold_n vss 20f
 .ends linear_gm
 
 xgm rfp rfn fold_p fold_n vbm 0 linear_gm
