@@ -17,7 +17,7 @@ itone_n vdd fold_n dc 0 sin(0 {irf} {f_lo+30e6} 0 0 180)
 cfold_p fold_p 0 {cfold}
 cfold_n fold_n 0 {cfold}
 
-xquad vdd 0 fold_p fold_n lo_p lo_n ifp ifn vbl vbl hodmix_quad
+xquad vdd 0 fold_p fold_n lo_p lo_n ifp ifn vbl vbl gate_p gate_n hodmix_quad
 
 * IF: 500 ohm, 2 pF and 0.32 pF, and a bleed that keeps R_L at 0.7 mA
 rl_p ifp 0 500

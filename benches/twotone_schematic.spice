@@ -9,7 +9,7 @@
 * hodmix wired by hand, the core's blocks as hodmix_core joins them
 xgm rfp rfn fold_p fold_n vbm vba 0 hodmix_gm
 xfold vdd fold_p fold_n vbp vbc src_p src_n hodmix_fold
-xquad vdd 0 fold_p fold_n lo_p lo_n ifp ifn vbl vbl hodmix_quad
+xquad vdd 0 fold_p fold_n lo_p lo_n ifp ifn vbl vbl gate_p gate_n hodmix_quad
 xload ifp ifn vbn 0 hodmix_load
 xbias vdd 0 ibias shift2 shift1 shift0 aux_en vbm vba vbp vbc vbn vbl hodmix_bias
 xlobuf vdd 0 lop lon lo_p lo_n hodmix_lobuf

@@ -1,6 +1,6 @@
 * hodmix_quad: folded PMOS switching quad
 
-.subckt hodmix_quad vdd vss fold_p fold_n lo_p lo_n ifp ifn vblp vbln
+.subckt hodmix_quad vdd vss fold_p fold_n lo_p lo_n ifp ifn vblp vbln gate_p gate_n
 
 * switches, 5 um fingers, gm 5.5 mS at 0.9 mA (tt, gates held)
 xsw_pp ifp gate_p fold_p vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=10

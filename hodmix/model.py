@@ -112,7 +112,7 @@ def transistor_deck(header, netlist):
     blocks = "".join(f".include {ROOT}/cells/{cell}.spice\n"
                      for cell in ("hodmix_load", "hodmix_bias", "hodmix_lobuf", "hodmix"))
     saves = "v(xdut.vbm) v(xdut.vba) v(xdut.xcore.fold_p) v(xdut.xcore.fold_n) " \
-            "v(xdut.xcore.xquad_gate_p) v(xdut.xcore.xquad_gate_n) v(ifp) v(ifn)"
+            "v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(ifp) v(ifn)"
     return ("* model bench: two tones into the whole mixer\n"
             f".include {header}\n.include {netlist}\n{blocks}"
             + rf_params(-30) + LO_DRIVE + bias_drive() +
@@ -301,7 +301,7 @@ def main(argv=None):
         mixer = read_record(os.path.join(folder, "mixer.txt"))
         transistor = measure(mixer, Plan(starts=STARTS))
         window = (mixer.time >= STARTS[1]) & (mixer.time <= STARTS[1] + 100e-9)
-        gate = mixer.columns["xquad_gate_p"][window]
+        gate = mixer.columns["gate_p"][window]
         gate_on, gate_off = float(np.min(gate)), float(np.max(gate))
         gate_middle, gate_swing = (gate_on + gate_off) / 2, gate_off - gate_on
         if_common = float(np.mean((mixer.columns["ifp"][window] + mixer.columns["ifn"][window]) / 2))

@@ -300,6 +300,8 @@ foreach net {gate_p gate_n} x [list [expr {$quad_left - 0.9}] [expr {$quad_right
     vline m3 $x $track(${net}_low) $track(${net}_high) 0.4
     via2 $x $track(${net}_low)
     via2 $x $track(${net}_high)
+    box [ongrid $x]um [ongrid $track(${net}_low)]um [ongrid $x]um [ongrid $track(${net}_low)]um
+    label $net c m3
 }
 
 # cascodes over their quad group
