@@ -12,7 +12,7 @@ corners = $(if $(filter tt ss ff,$(1)),$(shell sed -n 's/^name = "\($(1)[a-z_]*\
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := signoff/hodmix_core.toml
 
-.PHONY: size sim iip3 split stress crossings window test model sweep layout extract lvs layout-png \
+.PHONY: size sim iip3 split stress crossings window test model sweep layout extract wires lvs layout-png \
 	curves curve-iip3 curve-gain curve-s11 code-scan record datasheet
 
 size:
@@ -87,6 +87,10 @@ layout:
 
 extract: layout
 	signoff extract $(CORE)
+
+# wire and plate capacitance of the extraction, for the benches that run the core's schematic
+wires: extract
+	python3 -m hodmix.wire_loads build/extracted/hodmix_core.spice --out benches/core_wires.spice
 
 lvs: layout
 	signoff run $(CORE) --only lvs

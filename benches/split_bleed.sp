@@ -26,6 +26,9 @@ xload ifp ifn 0 linear_bleed_load
 xbias vdd 0 ibias shift2 shift1 shift0 aux_en vbm vba vbp vbc vbn vbl hodmix_bias
 xlobuf vdd 0 lop lon lo_p lo_n hodmix_lobuf
 
+* wire loads of the drawn core, from its extraction (make wires)
+.include benches/core_wires.spice
+
 .options reltol=1e-4
 .save v(ifp) v(ifn) v(vbm) v(vba) v(fold_p) v(fold_n)
 

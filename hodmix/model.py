@@ -147,9 +147,23 @@ def static_two_tone_deck(header, netlist, gate_on, gate_off):
             "wrdata static.txt vin iout icommon v(vbm) v(vba)\n.endc\n.end\n")
 
 
+def match_resistance(path=None):
+    """Series loss of the bench's Lm (Q 10 at 2.44 GHz), from the value in benches/fixture_rf.spice."""
+    path = path or os.path.join(ROOT, "benches", "fixture_rf.spice")
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error}") from None
+    found = re.search(r"^\.param\s+lm=([0-9.eE+-]+)(n?)\b", text, re.M)
+    if not found:
+        raise FitError(f"no .param lm in {path}")
+    inductance = float(found.group(1)) * (1e-9 if found.group(2) else 1.0)
+    return 2 * math.pi * F_LO * inductance / 10
+
+
 def small_signal_deck(header, netlist, gate_middle, differences):
     """Input admittance, IF impedance and the static commutation over the gate difference."""
-    r_match = 2 * math.pi * F_LO * 3.3e-9 / 10
+    r_match = match_resistance()
     lines = ["* model bench: small signal with the LO held",
              static_circuit(header, netlist, gate_middle, gate_middle, ac=0.5),
              "iinject 0 ifp dc 0 ac 0",
