@@ -43,6 +43,7 @@ cw_g_n g_n 0 10f
 xrb_n g_n bl 0 sky130_fd_pr__res_high_po w=1.41 l=11.8
 
 .save v(vdd) i(vdd) v(bl) v(lop) v(lon) v(lo_p) v(lo_n) v(g_p) v(g_n)
+.save v(xbuf.lop_g) v(xbuf.lon_g) v(xbuf.mid_p) v(xbuf.mid_n)
 
 .control
 set num_threads=1
@@ -57,7 +58,7 @@ let tstep = lo_period/400
 tran $&tstep $&tstop
 
 * A failed measure keeps what the name held, so each starts at a sentinel.
-set measures = ( vsup i_avg t_lop_r t_lop_f t_lon_r t_lon_f t_p_r t_p_f t_p_r2 t_n_r t_n_f t_n_f2 t_x_r t_x_f v_x_r p10_r p90_r p90_f p10_f n10_r n90_r n90_f n10_f gp_max gp_min gn_max gn_min gp_peak gn_dip lp_max lp_min ln_max ln_min gp10_r gp90_r gp90_f gp10_f gn10_r gn90_r gn90_f gn10_f )
+set measures = ( vsup i_avg t_lop_r t_lop_f t_lon_r t_lon_f t_p_r t_p_f t_p_r2 t_n_r t_n_f t_n_f2 t_x_r t_x_f v_x_r p10_r p90_r p90_f p10_f n10_r n90_r n90_f n10_f gp_max gp_min gn_max gn_min gp_peak gn_dip lp_max lp_min ln_max ln_min gp10_r gp90_r gp90_f gp10_f gn10_r gn90_r gn90_f gn10_f gp40_r gp60_r gp60_f gp40_f gn40_r gn60_r gn60_f gn40_f in_max in_min mid_max mid_min out_max out_min )
 let sentinel = -999
 foreach name $measures
   let $name = sentinel
@@ -121,6 +122,36 @@ meas tran gn90_r when v(g_n)=$&gn90 rise=1 td=$&gn10_r
 meas tran gn90_f when v(g_n)=$&gn90 fall=1 td=$&t0
 meas tran gn10_f when v(g_n)=$&gn10 fall=1 td=$&gn90_f
 
+* slope through the middle fifth of each gate's swing, V/s
+let gp40 = gp_min + 0.4*(gp_max - gp_min)
+let gp60 = gp_min + 0.6*(gp_max - gp_min)
+let gn40 = gn_min + 0.4*(gn_max - gn_min)
+let gn60 = gn_min + 0.6*(gn_max - gn_min)
+meas tran gp40_r when v(g_p)=$&gp40 rise=1 td=$&t0
+meas tran gp60_r when v(g_p)=$&gp60 rise=1 td=$&gp40_r
+meas tran gp60_f when v(g_p)=$&gp60 fall=1 td=$&t0
+meas tran gp40_f when v(g_p)=$&gp40 fall=1 td=$&gp60_f
+meas tran gn40_r when v(g_n)=$&gn40 rise=1 td=$&t0
+meas tran gn60_r when v(g_n)=$&gn60 rise=1 td=$&gn40_r
+meas tran gn60_f when v(g_n)=$&gn60 fall=1 td=$&t0
+meas tran gn40_f when v(g_n)=$&gn40 fall=1 td=$&gn60_f
+
+* buffer nodes past the rails, start included
+* The kicks through the gate-drain capacitance lift a node over vdd or pull
+* it under vss, and the device voltages follow.
+let vmax = (v(xbuf.lop_g) gt v(xbuf.lon_g))*v(xbuf.lop_g) + (v(xbuf.lop_g) le v(xbuf.lon_g))*v(xbuf.lon_g)
+let vmin = (v(xbuf.lop_g) lt v(xbuf.lon_g))*v(xbuf.lop_g) + (v(xbuf.lop_g) ge v(xbuf.lon_g))*v(xbuf.lon_g)
+meas tran in_max max vmax from=0 to=$&t1
+meas tran in_min min vmin from=0 to=$&t1
+let vmax = (v(xbuf.mid_p) gt v(xbuf.mid_n))*v(xbuf.mid_p) + (v(xbuf.mid_p) le v(xbuf.mid_n))*v(xbuf.mid_n)
+let vmin = (v(xbuf.mid_p) lt v(xbuf.mid_n))*v(xbuf.mid_p) + (v(xbuf.mid_p) ge v(xbuf.mid_n))*v(xbuf.mid_n)
+meas tran mid_max max vmax from=0 to=$&t1
+meas tran mid_min min vmin from=0 to=$&t1
+let vmax = (v(lo_p) gt v(lo_n))*v(lo_p) + (v(lo_p) le v(lo_n))*v(lo_n)
+let vmin = (v(lo_p) lt v(lo_n))*v(lo_p) + (v(lo_p) ge v(lo_n))*v(lo_n)
+meas tran out_max max vmax from=0 to=$&t1
+meas tran out_min min vmin from=0 to=$&t1
+
 * The first LO edges after the operating point throw g_p above and g_n
 * below their running range, before the coupling capacitors charge up.
 meas tran gp_peak max v(g_p) from=0 to=$&t1
@@ -173,6 +204,14 @@ let gate_mid_p_mv = 1e3*((gp_max + gp_min)/2 - vbias)
 let gate_mid_n_mv = 1e3*((gn_max + gn_min)/2 - vbias)
 let gate_start_max_v = gp_peak
 let gate_start_min_v = gn_dip
+let middle_p = (gp60_r - gp40_r gt gp40_f - gp60_f)*(gp60_r - gp40_r) + (gp60_r - gp40_r le gp40_f - gp60_f)*(gp40_f - gp60_f)
+let middle_n = (gn60_r - gn40_r gt gn40_f - gn60_f)*(gn60_r - gn40_r) + (gn60_r - gn40_r le gn40_f - gn60_f)*(gn40_f - gn60_f)
+let slew_p = 0.2*gate_pp_p_v/middle_p
+let slew_n = 0.2*gate_pp_n_v/middle_n
+let gate_slew_min_v_ns = 1e-9*((slew_p lt slew_n)*slew_p + (slew_p ge slew_n)*slew_n)
+let in_over_mv = 1e3*((in_max - vsup gt -in_min)*(in_max - vsup) + (in_max - vsup le -in_min)*(-in_min))
+let mid_over_mv = 1e3*((mid_max - vsup gt -mid_min)*(mid_max - vsup) + (mid_max - vsup le -mid_min)*(-mid_min))
+let out_over_mv = 1e3*((out_max - vsup gt -out_min)*(out_max - vsup) + (out_max - vsup le -out_min)*(-out_min))
 
 print measures_failed
 print power_mw
@@ -182,6 +221,7 @@ print lo_swing_pct duty_p_pct duty_n_pct
 print cross_offset_ps cross_level_pct skew_ps delay_ps
 print gate_pp_p_v gate_pp_n_v gate_pp_v gate_mid_p_mv gate_mid_n_mv
 print gate_start_max_v gate_start_min_v
+print gate_slew_min_v_ns in_over_mv mid_over_mv out_over_mv
 
 * Gate settling, period by period. The mean of a settled gate is vbl,
 * because no DC flows in the coupling capacitor, and a period counts as

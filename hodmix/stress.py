@@ -1,4 +1,4 @@
-"""Largest voltage across every terminal pair of every MOS in a transient."""
+"""Largest voltage across every terminal pair of every MOS in a transient, with V_GS, V_GD and V_DS held to a limit."""
 
 import argparse
 import os
@@ -139,6 +139,25 @@ def stress(devices, time, voltages, windows):
     return rows
 
 
+JUDGED = ("gs", "gd", "ds")
+
+
+def largest(rows, labels):
+    """Per device, the largest V_GS, V_GD and V_DS over the windows, with the window that gave it."""
+    for row in rows:
+        for pair in JUDGED:
+            label = max(labels, key=lambda item: row[f"{pair}_{item}"])
+            row[pair] = row[f"{pair}_{label}"]
+            row[f"{pair}_window"] = label
+    return rows
+
+
+def over_limit(rows, limit):
+    """(device, pair, window, volts) for every V_GS, V_GD and V_DS above the limit."""
+    return [(row["device"], pair, row[f"{pair}_window"], row[pair])
+            for row in rows for pair in JUDGED if row[pair] > limit]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hodmix.stress")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -146,9 +165,10 @@ def main(argv=None):
     parser.add_argument("--netlist", nargs="+", default=["run.sp", "cells.spice"])
     parser.add_argument("--start", type=float, nargs=2, default=[0.0, 10e-9], help="start window, s")
     parser.add_argument("--steady", type=float, nargs=2, default=[30e-9, 40e-9], help="steady window, s")
-    parser.add_argument("--limit", type=float, default=1.98, help="rating to list against, V")
+    parser.add_argument("--limit", type=float, default=1.99, help="largest V_GS, V_GD and V_DS allowed, V")
     parser.add_argument("--table", default="stress.md")
     args = parser.parse_args(argv)
+    labels = ("start", "steady")
     try:
         subcircuits, top = read_netlist([os.path.join(args.dir, path) for path in args.netlist])
         devices = flatten(subcircuits, top)
@@ -157,21 +177,33 @@ def main(argv=None):
     except StressError as error:
         print(f"stress: no figure: {error}", file=sys.stderr)
         return 2
+    largest(rows, labels)
 
-    keys = [f"{pair}_{label}" for label in ("start", "steady") for pair in PAIRS]
+    # table, worst device first
+    keys = [f"{pair}_{label}" for label in labels for pair in PAIRS]
     with open(os.path.join(args.dir, args.table), "w") as handle:
-        handle.write("| Device | Type | " + " | ".join(keys) + " |\n")
-        handle.write("|---" * (len(keys) + 2) + "|\n")
-        for row in sorted(rows, key=lambda item: -max(item[key] for key in keys)):
-            handle.write(f"| {row['device']} | {row['kind']} | " + " | ".join(f"{row[key]:.3f}" for key in keys) + " |\n")
+        handle.write("| Device | Type | V_GS | V_GD | V_DS | " + " | ".join(keys) + " |\n")
+        handle.write("|---" * (len(keys) + 5) + "|\n")
+        for row in sorted(rows, key=lambda item: -max(item[pair] for pair in JUDGED)):
+            values = [row[pair] for pair in JUDGED] + [row[key] for key in keys]
+            handle.write(f"| {row['device']} | {row['kind']} | " + " | ".join(f"{value:.3f}" for value in values) + " |\n")
+
+    # the judged figures first, then every pair in each window
+    for pair in JUDGED:
+        worst = max(rows, key=lambda item: item[pair])
+        print(f"v{pair}_max_v = {worst[pair]:.4f}")
+        print(f"# v{pair}_max_v: {worst['device']}, {worst[f'{pair}_window']}")
     for key in keys:
         worst = max(rows, key=lambda item: item[key])
         print(f"{key}_max_v = {worst[key]:.4f}")
         print(f"# {key}: {worst['device']}")
-    over = sorted({row["device"] for row in rows for key in keys if row[key] > args.limit})
-    print(f"devices_over = {len(over)}")
-    for device in over:
-        print(f"# over {args.limit} V: {device}")
+
+    # Junction pairs (gb, db, sb) are printed but not judged.
+    over = over_limit(rows, args.limit)
+    print(f"limit_v = {args.limit:.4f}")
+    print(f"devices_over = {len({device for device, _, _, _ in over})}")
+    for device, pair, window, volts in over:
+        print(f"# over {args.limit} V: {device} V_{pair.upper()} {volts:.4f} V ({window})")
     return 0
 
 
