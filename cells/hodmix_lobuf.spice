@@ -28,7 +28,7 @@ xcx_n lo_n mid_p sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
 
 * 5.1 and 3.6 kohm across the complementary pairs
 * At ff, 1.98 V and -40 C the standing current holds the high stage-1 output
-* 75 mV and the high output 48 mV inside vdd, more than the gate-drain kicks
+* 67 mV and the high output 48 mV inside vdd, more than the gate-drain kicks
 * lift them. The narrower output swing also keeps the first LO edge, which
 * starts from the outputs' rest levels, from lifting a switch gate 1.99 V over
 * its drain. A MIM from the other chain's stage-1 gate would cancel the
