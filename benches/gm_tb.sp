@@ -2,19 +2,22 @@ hodmix_gm alone: differential S11 and MT and AT currents
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/hodmix_gm.spice
+.include ../cells/hodmix_fold.spice
+.include ../cells/hodmix_quad.spice
 
 .param vdd=1.8
-* tt bias from the size table, MT at 0.8 mA and AT 0.298 V below
-.param vbm_v=0.903 vba_v=0.605
-* switch gate for a fold node near 0.8 V at tt
-.param vgsw_v=-0.333
+* tt bias of hodmix_bias at code 100 (bias_block): MT at 0.32 mA
+.param vbm_v=0.904 vba_v=0.612 vbp_v=0.620 vbc_v=0.542
+* switch gate that holds the fold node near 0.8 V with I_fold - I_MT (make size, tt)
+.param vgsw_v=-0.452
 * Lm with its series loss for Q 10 at 2.44 GHz
-.param lm=3.3n rlm={2*3.14159265*2.44e9*lm/10}
+.param lm=8.5n rlm={2*3.14159265*2.44e9*lm/10}
 
 vdd vdd 0 {vdd}
 vbm vbm 0 {vbm_v}
 vba vba 0 {vba_v}
-vif if 0 0.25
+vbp vbp 0 {vbp_v}
+vbc vbc 0 {vbc_v}
 vgsw gsw 0 {vgsw_v}
 
 * 50 ohm source and Lm on each input
@@ -30,12 +33,12 @@ rln ln rfn {rlm}
 xdut rfp rfn fold_p fold_n vbm vba 0 hodmix_gm
 
 * fold nodes as the core presents them with the LO static
-ifold_p vdd fold_p 1.85m
-ifold_n vdd fold_n 1.85m
-xsw_p if gsw fold_p vdd sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-xsw_n if gsw fold_n vdd sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-cfold_p fold_p 0 250f
-cfold_n fold_n 0 250f
+* The LO inputs are grounded and the gate returns set one switch of each pair
+* on at vgsw and the other off at vdd. The IF is held at its 0.35 V common mode.
+xfold vdd fold_p fold_n vbp vbc src_p src_n hodmix_fold
+xquad vdd 0 fold_p fold_n 0 0 if_p if_n gsw vdd hodmix_quad
+vif_p if_p 0 0.35
+vif_n if_n 0 0.35
 
 .save v(ap) v(an) v(fold_p) v(fold_n) v(xdut.gp) v(xdut.ga_p)
 .save @m.xdut.xmt_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xat_p.msky130_fd_pr__nfet_01v8[id]
@@ -49,7 +52,8 @@ let i_at_p_ua = @m.xdut.xat_p.msky130_fd_pr__nfet_01v8[id] * 1e6
 let i_mt_n_ua = @m.xdut.xmt_n.msky130_fd_pr__nfet_01v8[id] * 1e6
 let i_at_n_ua = @m.xdut.xat_n.msky130_fd_pr__nfet_01v8[id] * 1e6
 let fold_p_v = v(fold_p)
-print i_mt_p_ua i_at_p_ua i_mt_n_ua i_at_n_ua fold_p_v
+let fold_n_v = v(fold_n)
+print i_mt_p_ua i_at_p_ua i_mt_n_ua i_at_n_ua fold_p_v fold_n_v
 
 * reflection from the differential voltage past the 50 ohm resistors, for a 1 V source EMF
 ac lin 81 2.40e9 2.48e9

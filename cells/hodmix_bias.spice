@@ -51,33 +51,52 @@ xbleed_casc vbn vbc bleed_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1
 xbleed_diode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* AT replica feed, 25 uA
-* aux_en switches the feed's gate, not its current path, so no switch drop
-* enters the ratio.
+* AT replica feed, 26 uA
+* aux_en switches the gates of both replica feeds, not their current paths,
+* so no switch drop enters the ratios.
 xaux_src aux_mid aux_gate vdd vdd sky130_fd_pr__pfet_01v8 w=7.88 l=0.5 nf=2
 + ad=1.143 as=2.285 pd=8.46 ps=16.92
-xaux_casc vba vbc aux_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1
+xaux_casc at_rep vbc aux_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xaux_gate_pass aux_gate aux_en vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xaux_gate_lift aux_gate aux_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* AT replica, 2 um fingers at the AT's L
-* The finger count sets the density. 59 fingers put code 100 at vba = 0.608 V
-* at tt, the two-tone optimum of make size (AT at 0.58 uA/um).
-xaux_diode vba vba shift_top vss sky130_fd_pr__nfet_01v8 w=118 l=0.15 nf=59
-+ ad=17.4 as=17.4 pd=137.4 ps=137.4
+* AT replica, 2 um fingers at the AT's L, 0.16 uA/um at tt
+* 93 fingers put code 100 at vba = 0.612 V at tt.
+xaux_diode at_rep at_rep shift_top vss sky130_fd_pr__nfet_01v8 w=186 l=0.15 nf=93
++ ad=27.26 as=27.26 pd=215.3 ps=215.3
 
-* shift string, 373 ohm units, 1 + 2 + 4, 10.2 mV a step
+* long-channel replica feed, 22 uA
+xlong_src long_mid aux_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.5 nf=2
++ ad=0.9135 as=1.827 pd=6.88 ps=13.76
+xlong_casc long_rep vbc long_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* long-channel replica, L = 1, 0.23 uA/um at tt
+* Its V_GS moves less than the short AT's over process and falls more slowly
+* with temperature, so half of it in vba lifts the fast and hot corners.
+xlong_diode long_rep long_rep shift_top vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=40
++ ad=11.6 as=12.18 pd=91.6 ps=96.18
+
+* blend, 3 kohm each, so vba is the mean of the two replicas
+* vba sees the two AT gate networks (about 4 pF) through the blend, so the
+* resistors are kept low for a time constant near 15 ns.
+xblend_at at_rep vba vss sky130_fd_pr__res_high_po w=1.41 l=13
+xblend_long long_rep vba vss sky130_fd_pr__res_high_po w=1.41 l=13
+
+* shift string under both replicas, 1 + 2 + 4 units, 10.8 mV a step at tt
+* Both sources ride on the string, so the code moves the two replicas alike
+* and the current between them does not change with the code.
 * A high bit shorts its segment, so each code step lowers vba by one unit.
-xunit0a shift_top shift_a vss sky130_fd_pr__res_high_po w=5.73 l=5.3
-xunit1a shift_a shift_1 vss sky130_fd_pr__res_high_po w=5.73 l=5.3
-xunit1b shift_1 shift_b vss sky130_fd_pr__res_high_po w=5.73 l=5.3
-xunit2a shift_b shift_2 vss sky130_fd_pr__res_high_po w=5.73 l=5.3
-xunit2b shift_2 shift_3 vss sky130_fd_pr__res_high_po w=5.73 l=5.3
-xunit2c shift_3 shift_4 vss sky130_fd_pr__res_high_po w=5.73 l=5.3
-xunit2d shift_4 vss vss sky130_fd_pr__res_high_po w=5.73 l=5.3
+xunit0a shift_top shift_a vss sky130_fd_pr__res_high_po w=5.73 l=2.44
+xunit1a shift_a shift_1 vss sky130_fd_pr__res_high_po w=5.73 l=2.44
+xunit1b shift_1 shift_b vss sky130_fd_pr__res_high_po w=5.73 l=2.44
+xunit2a shift_b shift_2 vss sky130_fd_pr__res_high_po w=5.73 l=2.44
+xunit2b shift_2 shift_3 vss sky130_fd_pr__res_high_po w=5.73 l=2.44
+xunit2c shift_3 shift_4 vss sky130_fd_pr__res_high_po w=5.73 l=2.44
+xunit2d shift_4 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.44
 * widths halve as segments double, so the steps stay equal
 xshort0 shift_top shift0 shift_a vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
 + ad=4.64 as=5.8 pd=34.32 ps=42.9

@@ -13,63 +13,149 @@ import resource
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from hodmix.iip3 import MeasurementError, Plan, Record, measure
 
-LENGTH = 0.15
-FINGER = 2.0
-MT_FINGERS = 10
-AT_REFERENCE_FINGERS = 8
-SWITCH = "w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64"
-FOLD_CAP = 250e-15
+ROOT = Path(__file__).resolve().parent.parent
+GM_CELL = ROOT / "cells" / "hodmix_gm.spice"
+FOLD_CELL = ROOT / "cells" / "hodmix_fold.spice"
+QUAD_CELL = ROOT / "cells" / "hodmix_quad.spice"
+BIAS_CELL = ROOT / "cells" / "hodmix_bias.spice"
+RF_FIXTURE = ROOT / "benches" / "fixture_rf.spice"
+LIMITS = ROOT / "signoff" / "hodmix.limits.toml"
+
+
+class SizingError(Exception):
+    pass
+
+
+def instance(path, name):
+    """Model and parameters of one device line of a cell, its continuation lines joined."""
+    lines = Path(path).read_text().splitlines()
+    for k, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].lower() != name:
+            continue
+        for follow in lines[k + 1:]:
+            if not follow.startswith("+"):
+                break
+            words += follow[1:].split()
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        values = {}
+        for word in words:
+            key, equals, value = word.partition("=")
+            if equals:
+                try:
+                    values[key.lower()] = float(value)
+                except ValueError:
+                    raise SizingError(f"{path}: {name} has {word}, not a number") from None
+        missing = {"w", "l", "nf", "ad", "as", "pd", "ps"} - set(values)
+        if model is None or missing:
+            raise SizingError(f"{path}: {name} lacks {', '.join(sorted(missing)) or 'a model'}")
+        return dict(model=model, **values)
+    raise SizingError(f"{path}: no device {name}")
+
+
+def parameters(device):
+    return (f"w={device['w']:g} l={device['l']:g} nf={device['nf']:g} ad={device['ad']:g} as={device['as']:g} "
+            f"pd={device['pd']:g} ps={device['ps']:g}")
+
+
+def spice_param(path, name):
+    """A numeric .param of a deck, with SPICE scale suffixes."""
+    found = re.search(rf"^\.param\b.*?\b{name}=([0-9.eE+-]+)([a-zA-Z]*)", Path(path).read_text(), re.M)
+    if found is None:
+        raise SizingError(f"{path}: no .param {name}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}.get(found[2].lower())
+    if scale is None:
+        raise SizingError(f"{path}: {name} has the unit {found[2]}")
+    return float(found[1]) * scale
+
+
+# geometry, read from the cells so the sizing cannot drift from them
+MT = instance(GM_CELL, "xmt_p")
+AT = instance(GM_CELL, "xat_p")
+SWITCH = instance(QUAD_CELL, "xsw_pp")
+CASCODE = instance(FOLD_CELL, "xcas_p")
+LENGTH = AT["l"]
+FINGER = AT["w"] / AT["nf"]
+AT_FINGERS = round(AT["nf"])
+AT_REFERENCE_FINGERS = AT_FINGERS
+LONG = instance(BIAS_CELL, "xlong_diode")
+MATCH_INDUCTOR = spice_param(RF_FIXTURE, "lm")
+
+# bias at 27 C, from the cells and the bias_block bench at tt; every current scales as T/300.15 K
+# MT: the MT replica's 2 x 80 uA feed on 2 of the MT's 4 fingers, i_mt 0.322 mA
+MT_CURRENT = 0.32e-3
+# fold source: 14 x the 116 uA fold sink (hodmix_fold, 1.62 mA at 2.9 uA/um), i_fold 1.625 mA
+FOLD_CURRENT = 1.62e-3
+# fold source V_SD with the fold node at 0.8 V, vsd_fold 0.244 V
+FOLD_SOURCE_VSD = 0.24
+# IF common mode that the 0.71 mA bleed sinks leave on the 600 ohm loads (hodmix_load)
 IF_LEVEL = 0.35
+# fold level that vbl is set for (hodmix_bias, switch gate bias)
 FOLD_TARGET = 0.8
-MT_CURRENT = 0.8e-3
-FOLD_CURRENT = 1.85e-3
+
 T_REFERENCE = 300.15
 STEP = 5e-3
 CHUNK = 200
 SWEEP = (0.30, 1.15)
-FINGERS = (4, 32)
-COARSE_FINGERS = range(4, 33, 4)
+FINGERS = (2, 16)
+COARSE_FINGERS = range(2, 17, 2)
 COARSE_SHIFTS = np.arange(0.12, 0.505, 0.010)
 FINE_SHIFT = 2e-3
 FINE_SPAN = 12e-3
 SHIFT_ERROR = 6e-3
 TOLERANCE_DB = 1.0
 
+# bench reference current at 27 C, PTAT (benches/fixture.spice)
+IBIAS = 20e-6
+CODES = range(8)
+DEFAULT_CODE = 4
+
+# bias laws: diode densities at 27 C, blend weights of the AT replica
+REPLICA_DENSITIES = np.geomspace(0.01e-6, 10e-6, 61)
+BLEND_WEIGHTS = np.round(np.arange(0.05, 1.0001, 0.05), 2)
+
 # two-tone check at tt
 TONE_OFFSETS = (20e6, 30e6)
 PIN_DBM = -30.0
 SOURCE_TONE = 14.142e-3
-MATCH_INDUCTOR = 3.3e-9
 MATCH_Q = 10
 TWO_TONE_SHIFTS = np.arange(-40e-3, 40.5e-3, 10e-3)
 TWO_TONE_STEP = 2e-12
 TWO_TONE_STARTS = (2e-9, 102e-9)
 TWO_TONE_WINDOW = 100e-9
-GM_CELL = Path(__file__).resolve().parent.parent / "cells" / "hodmix_gm.spice"
 
-CORNERS = [
-    dict(name="tt", process="tt", vdd=1.8, temp=27, passives="nom"),
-    dict(name="ss_cold", process="ss", vdd=1.62, temp=-40, passives="high"),
-    dict(name="ss_hot", process="ss", vdd=1.62, temp=125, passives="high"),
-    dict(name="ff_cold", process="ff", vdd=1.98, temp=-40, passives="low"),
-    dict(name="ff_hot", process="ff", vdd=1.98, temp=125, passives="low"),
+# The passive crossings at 27 C and 1.8 V stand for ss and ff at room temperature.
+CROSSINGS = [
     dict(name="ss_rcl", process="ss", vdd=1.8, temp=27, passives="low"),
     dict(name="ff_rch", process="ff", vdd=1.8, temp=27, passives="high"),
 ]
 
+
+def locked_corners(path=LIMITS):
+    """The corners of the locked limits, in its order, with their passive corner."""
+    with open(path, "rb") as stream:
+        entries = tomllib.load(stream).get("corner", [])
+    corners = []
+    for entry in entries:
+        if entry.get("res", "nom") != entry.get("cap", "nom"):
+            raise SizingError(f"{path}: corner {entry.get('name')} splits res and cap")
+        corners.append(dict(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
+                            temp=float(entry["temp"]), passives=entry.get("res", "nom")))
+    if not corners or corners[0]["name"] != "tt":
+        raise SizingError(f"{path}: tt must be the first corner")
+    return corners
+
+
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"unable to open|undefined parameter|no such command|is not a valid .* line|too (few|many) parameters",
                    re.I | re.M)
-
-
-class SizingError(Exception):
-    pass
 
 
 def at_budget(corner):
@@ -177,7 +263,7 @@ def control(freq, saves):
     ]) + "\n"
 
 
-def preamble(title, models, corner, gate_switch):
+def preamble(title, models, corner, gates):
     return "\n".join([
         title,
         f".include {models}",
@@ -185,35 +271,44 @@ def preamble(title, models, corner, gate_switch):
         ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
         f"vdd vdd 0 {corner['vdd']}",
         f"vif if 0 {IF_LEVEL}",
-        f"vgsw gsw 0 {gate_switch:.6f}",
+        f"vgsw gsw 0 {gates['switch']:.6f}",
+        f"vgcas gcas 0 {gates['cascode']:.6f}",
     ]) + "\n"
 
 
+def fold_node(tag, node, fold_current):
+    """The fold node as the core presents it with the LO static, less the MT and AT.
+
+    An ideal fold current feeds the cascode of hodmix_fold, and the node carries one switch of hodmix_quad on and
+    one off (gate at vdd), both into the IF level. The schematic has no wire load on the fold nodes.
+    """
+    return [f"ifold_{tag} vdd s_{tag} {fold_current:.6e}",
+            f"xcas_{tag} {node} gcas s_{tag} vdd {CASCODE['model']} {parameters(CASCODE)}",
+            f"xon_{tag} if gsw {node} vdd {SWITCH['model']} {parameters(SWITCH)}",
+            f"xoff_{tag} if vdd {node} vdd {SWITCH['model']} {parameters(SWITCH)}"]
+
+
 def fold_bench(tag, fold_current, mt_gate=None, at_gate=None, at_fingers=0):
-    """One fold node: ideal fold source, static on-switch, lumped capacitance, and MT and/or AT on it.
+    """One fold node (fold_node) with the MT and/or AT on it.
 
     The drain currents are sensed from the fold node into each drain, so each gate's AC source of 1 V gives G_m.
     """
-    lines = [
-        f"ifold_{tag} vdd f_{tag} {fold_current:.6e}",
-        f"xsw_{tag} if gsw f_{tag} vdd sky130_fd_pr__pfet_01v8 {SWITCH}",
-        f"cfold_{tag} f_{tag} 0 {FOLD_CAP:.3e}",
-    ]
+    lines = fold_node(tag, f"f_{tag}", fold_current)
     saves = [f"v(f_{tag})"]
     if mt_gate is not None:
         lines += [f"vgm_{tag} gm_{tag} 0 dc {mt_gate:.6f} ac 1",
                   f"vsm_{tag} f_{tag} dm_{tag} 0",
-                  f"xmt_{tag} dm_{tag} gm_{tag} 0 0 sky130_fd_pr__nfet_01v8 {geometry(MT_FINGERS)}"]
+                  f"xmt_{tag} dm_{tag} gm_{tag} 0 0 {MT['model']} {parameters(MT)}"]
         saves.append(f"i(vsm_{tag})")
     if at_gate is not None:
         lines += [f"vga_{tag} ga_{tag} 0 dc {at_gate:.6f} ac 1",
                   f"vsa_{tag} f_{tag} da_{tag} 0",
-                  f"xat_{tag} da_{tag} ga_{tag} 0 0 sky130_fd_pr__nfet_01v8 {geometry(at_fingers)}"]
+                  f"xat_{tag} da_{tag} ga_{tag} 0 0 {AT['model']} {geometry(at_fingers)}"]
         saves.append(f"i(vsa_{tag})")
     return "\n".join(lines) + "\n", saves
 
 
-def simulate(name, benches, models, corner, folder, freq, gate_switch):
+def simulate(name, benches, models, corner, folder, freq, gates):
     """Operating point, 1 Hz and F results of many fold benches, as one dict per analysis.
 
     The benches go in decks of at most CHUNK, because ngspice's time per bench grows with the size of the deck.
@@ -225,7 +320,7 @@ def simulate(name, benches, models, corner, folder, freq, gate_switch):
         saves = [save for _, names in part for save in names]
         deck = folder / f"{name}_{first // CHUNK:03d}.sp"
         title = f"{name} {first // CHUNK} at {corner['name']}"
-        run_deck(deck, preamble(title, models, corner, gate_switch) + text + control(freq, saves), folder)
+        run_deck(deck, preamble(title, models, corner, gates) + text + control(freq, saves), folder)
         for plot, analysis in ((op, "op"), (low, "lf"), (high, "rf")):
             raw = read_raw(folder / f"{analysis}.raw")
             missing = [save for save in saves if save not in raw]
@@ -274,40 +369,131 @@ def centre_derivatives(window, step):
 
 # Switch gate
 
-def switch_gate(corner, models, folder):
-    """Gate voltage of the static on-switch that holds the fold node at 0.8 V with I_fold - I_MT at tt."""
-    current = (FOLD_CURRENT - MT_CURRENT) * ptat(corner)
+def solve_gate(name, corner, models, folder, lines, sense, current, span):
+    """Gate voltage (node g) at which a DC sweep draws the current from the source sense."""
     deck = "\n".join([
-        "switch gate for the sizing bench",
+        f"{name} gate for the sizing bench at {corner['name']}",
         f".include {models}",
         f".temp {corner['temp']}",
         ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
         f"vdd vdd 0 {corner['vdd']}",
-        f"vfold f 0 {FOLD_TARGET}",
         f"vif if 0 {IF_LEVEL}",
-        "vgsw gsw 0 0",
-        f"xsw if gsw f vdd sky130_fd_pr__pfet_01v8 {SWITCH}",
-        ".save i(vfold)",
+        "vg g 0 0",
+        *lines,
+        f".save i({sense})",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        "dc vgsw -0.8 0.4 0.002",
-        "write switch.raw",
+        f"dc vg {span[0]:g} {span[1]:g} 0.002",
+        f"write {name}.raw",
         ".endc",
         ".end",
     ]) + "\n"
-    run_deck(folder / "switch.sp", deck, folder)
-    raw = read_raw(folder / "switch.raw")
-    gate, drawn = next(iter(raw.values())), -raw["i(vfold)"]
+    run_deck(folder / f"{name}.sp", deck, folder)
+    raw = read_raw(folder / f"{name}.raw")
+    gate, drawn = next(iter(raw.values())), -raw[f"i({sense})"].real
     order = np.argsort(drawn)
     if not drawn.min() < current < drawn.max():
-        raise SizingError("the on-switch cannot carry the fold current at 0.8 V")
+        raise SizingError(f"{name} at {corner['name']}: no gate voltage carries {current * 1e3:.3f} mA")
     return float(np.interp(current, drawn[order], gate[order]))
+
+
+def switch_gate(corner, models, folder):
+    """Gate of the static on-switch that holds the fold node at 0.8 V with I_fold - I_MT, as vbl does in the core."""
+    current = (FOLD_CURRENT - MT_CURRENT) * ptat(corner)
+    lines = [f"vfold f 0 {FOLD_TARGET}", f"xsw if g f vdd {SWITCH['model']} {parameters(SWITCH)}"]
+    return solve_gate("switch", corner, models, folder, lines, "vfold", current, (-0.8, 0.4))
+
+
+def cascode_gate(corner, models, folder):
+    """Gate of the fold cascode that carries I_fold with the fold source's V_SD and the fold node at 0.8 V."""
+    current = FOLD_CURRENT * ptat(corner)
+    lines = [f"vsrc s 0 {corner['vdd'] - FOLD_SOURCE_VSD:.6f}", f"vfold f 0 {FOLD_TARGET}",
+             f"xcas f g s vdd {CASCODE['model']} {parameters(CASCODE)}"]
+    return solve_gate("cascode", corner, models, folder, lines, "vsrc", current, (-0.6, corner["vdd"]))
+
+
+def bias_codes(corner, models, folder):
+    """vba of hodmix_bias at every shift code and vbm, from operating points with the bench's PTAT ibias."""
+    lines = [f"{corner['name']} bias block codes", f".include {models}", f".include {BIAS_CELL}",
+             f".temp {corner['temp']}", f"vdd vdd 0 {corner['vdd']}", f"iref vdd ibias dc {IBIAS * ptat(corner):.6e}",
+             "vshift2 shift2 0 0", "vshift1 shift1 0 0", "vshift0 shift0 0 0", f"vaux aux_en 0 {corner['vdd']}",
+             "xbias vdd 0 ibias shift2 shift1 shift0 aux_en vbm vba vbp vbc vbn vbl hodmix_bias",
+             ".control", "set num_threads=1", "set filetype=binary"]
+    for code in CODES:
+        for bit in range(3):
+            lines.append(f"alter vshift{bit} dc = {corner['vdd'] * (code >> bit & 1):g}")
+        lines += ["op", "let long_id = @m.xbias.xlong_diode.msky130_fd_pr__nfet_01v8[id]",
+                  f"write bias_{code}.raw v(vba) v(vbm) long_id"]
+    lines += [".endc", ".end"]
+    run_deck(folder / "bias.sp", "\n".join(lines) + "\n", folder)
+    vba, vbm, long = [], [], []
+    for code in CODES:
+        raw = read_raw(folder / f"bias_{code}.raw")
+        vba.append(float(raw["v(vba)"][0].real))
+        vbm.append(float(raw["v(vbm)"][0].real))
+        long.append(float(raw["long_id"][0].real))
+    vba = np.array(vba)
+    if not np.all(np.isfinite(vba)) or np.any(np.diff(vba) >= 0):
+        raise SizingError(f"bias block at {corner['name']}: vba does not fall with the code ({np.round(vba, 4)})")
+    if not long[DEFAULT_CODE] > 0:
+        raise SizingError(f"bias block at {corner['name']}: the long-channel replica carries no current")
+    return dict(vba=vba, vbm=vbm[DEFAULT_CODE], long_density=long[DEFAULT_CODE] / LONG["w"] / ptat(corner))
+
+
+def replica_curves(corner, models, folder):
+    """V_GS of diode-connected single fingers of the AT and of the long-channel replica against density x T/300.15 K."""
+    lines = [f"{corner['name']} replica diodes", f".include {models}", f".temp {corner['temp']}",
+             f"vdd vdd 0 {corner['vdd']}"]
+    kinds = {"at": AT, "long": LONG}
+    for kind, device in kinds.items():
+        finger = device["w"] / device["nf"]
+        single = dict(device, w=finger, nf=1, ad=finger * 0.29, pd=2 * (finger + 0.29))
+        single["as"], single["ps"] = single["ad"], single["pd"]
+        for k, density in enumerate(REPLICA_DENSITIES):
+            lines += [f"i_{kind}{k} vdd d_{kind}{k} {density * finger * ptat(corner):.6e}",
+                      f"x_{kind}{k} d_{kind}{k} d_{kind}{k} 0 0 {device['model']} {parameters(single)}"]
+    saves = [f"v(d_{kind}{k})" for kind in kinds for k in range(len(REPLICA_DENSITIES))]
+    lines += [".save " + " ".join(saves[k:k + 40]) for k in range(0, len(saves), 40)]
+    lines += [".control", "set num_threads=1", "set filetype=binary", "op", "write replicas.raw", ".endc", ".end"]
+    run_deck(folder / "replicas.sp", "\n".join(lines) + "\n", folder)
+    raw = read_raw(folder / "replicas.raw")
+    curves = {}
+    for kind in kinds:
+        voltage = np.array([raw[f"v(d_{kind}{k})"][0].real for k in range(len(REPLICA_DENSITIES))])
+        if not np.all(np.isfinite(voltage)) or np.any(np.diff(voltage) <= 0):
+            raise SizingError(f"{kind} replica at {corner['name']}: V_GS does not rise with the density")
+        curves[kind] = voltage
+    return curves
+
+
+def replica_voltage(curve, density):
+    """V_GS at a density (A/um at 27 C), log-interpolated; outside the grid is an error."""
+    if not REPLICA_DENSITIES[0] <= density <= REPLICA_DENSITIES[-1]:
+        raise SizingError(f"replica density {density * 1e6:.3g} uA/um is outside the grid")
+    return float(np.interp(math.log(density), np.log(REPLICA_DENSITIES), curve))
+
+
+def replica_density(curve, voltage):
+    """Density (A/um at 27 C) at which a replica diode sits at a voltage, or None outside the grid."""
+    if not curve[0] <= voltage <= curve[-1]:
+        return None
+    return float(np.exp(np.interp(voltage, curve, np.log(REPLICA_DENSITIES))))
+
+
+def code_of(vba, gate):
+    """Fractional shift code that would put the AT gate at a voltage, extended past the ends by the end steps."""
+    codes = np.array(CODES, dtype=float)
+    if gate >= vba[0]:
+        return float((gate - vba[0]) / (vba[1] - vba[0]))
+    if gate <= vba[-1]:
+        return float(codes[-1] + (gate - vba[-1]) / (vba[-1] - vba[-2]))
+    return float(np.interp(-gate, -vba, codes))
 
 
 # Sweeps
 
-def sweep(corner, models, folder, freq, gate_switch):
+def sweep(corner, models, folder, freq, gates):
     """MT alone and the reference AT alone, one fold node for each V_GS point."""
     grid = np.round(np.arange(SWEEP[0], SWEEP[1] + STEP / 2, STEP), 6)
     fold = FOLD_CURRENT * ptat(corner)
@@ -317,7 +503,7 @@ def sweep(corner, models, folder, freq, gate_switch):
     for k, v in enumerate(grid):
         benches.append(fold_bench(f"m{k}", fold, mt_gate=v))
         benches.append(fold_bench(f"a{k}", fold_less_mt, at_gate=v, at_fingers=AT_REFERENCE_FINGERS))
-    op, low, high = simulate("sweep", benches, models, corner, folder, freq, gate_switch)
+    op, low, high = simulate("sweep", benches, models, corner, folder, freq, gates)
     result = {"v": grid}
     for kind, sense, tag in (("mt", "vsm_m", "m"), ("at", "vsa_a", "a")):
         current = np.array([op[f"i({sense}{k})"] for k in range(len(grid))])
@@ -355,15 +541,7 @@ def mt_bias(data, target):
     return float(v[k] + dv)
 
 
-def shift_for_density(data, bias, density):
-    """Shift that puts the AT at a current density (A per finger) at this corner's MT bias."""
-    per_finger = data["at"]["current"] / AT_REFERENCE_FINGERS
-    live = per_finger > 1e-12
-    gate = float(np.interp(np.log(density), np.log(per_finger[live]), data["v"][live]))
-    return bias - gate
-
-
-def candidates(stage, corner, models, folder, freq, gate_switch, bias, plan):
+def candidates(stage, corner, models, folder, freq, gates, bias, plan):
     """MT + AT on one fold node for each (fingers, shift), five V_GS points around the MT bias each."""
     fold = FOLD_CURRENT * ptat(corner)
     offsets = (np.arange(len(FIRST)) - len(FIRST) // 2) * STEP
@@ -373,7 +551,7 @@ def candidates(stage, corner, models, folder, freq, gate_switch, bias, plan):
         for j, offset in enumerate(offsets):
             benches.append(fold_bench(f"c{c}_{j}", fold, mt_gate=bias + offset, at_gate=bias + offset - shift,
                                       at_fingers=fingers))
-    op, low, high = simulate(stage, benches, models, corner, folder, freq, gate_switch)
+    op, low, high = simulate(stage, benches, models, corner, folder, freq, gates)
 
     rf = np.array([high[f"i(vsm_r{j})"] for j in range(len(offsets))])
     dc = np.array([low[f"i(vsm_r{j})"].real for j in range(len(offsets))])
@@ -391,7 +569,7 @@ def candidates(stage, corner, models, folder, freq, gate_switch, bias, plan):
     return mt_alone, rows
 
 
-def final_sweep(corner, models, folder, freq, gate_switch, data, fingers, shift):
+def final_sweep(corner, models, folder, freq, gates, data, fingers, shift):
     """MT + AT and AT alone on the MT's grid at the chosen size, with g_m, g_m' and g_m'' at DC and at F."""
     grid = data["v"][data["v"] - shift >= SWEEP[0] - 1e-9]
     fold = FOLD_CURRENT * ptat(corner)
@@ -400,7 +578,7 @@ def final_sweep(corner, models, folder, freq, gate_switch, data, fingers, shift)
     for k, v in enumerate(grid):
         benches.append(fold_bench(f"s{k}", fold, mt_gate=v, at_gate=v - shift, at_fingers=fingers))
         benches.append(fold_bench(f"a{k}", fold_less_mt, at_gate=v - shift, at_fingers=fingers))
-    op, low, high = simulate("final", benches, models, corner, folder, freq, gate_switch)
+    op, low, high = simulate("final", benches, models, corner, folder, freq, gates)
     count = range(len(grid))
     result = {"v": grid}
     for part, pick in (("sum", lambda plot, k: plot[f"i(vsm_s{k})"] + plot[f"i(vsa_s{k})"]),
@@ -415,7 +593,7 @@ def final_sweep(corner, models, folder, freq, gate_switch, data, fingers, shift)
 
 # Two-tone check
 
-def gate_drive(corner, models, folder, freq, gate_switch, bias, shift):
+def gate_drive(corner, models, folder, freq, gates, bias, shift):
     """MT gate tone per volt of source EMF and the AT gate's tone relative to it, at each tone frequency.
 
     One .ac run of hodmix_gm behind the bench's match (50 ohm, Lm with Q 10), its drains on the fold nodes and its
@@ -430,14 +608,12 @@ def gate_drive(corner, models, folder, freq, gate_switch, bias, shift):
                   f"rs_{side} s_{side} a_{side} 50",
                   f"lm_{side} a_{side} b_{side} {MATCH_INDUCTOR:.4e}",
                   f"rm_{side} b_{side} rf{side} {series:.4f}",
-                  f"ifold_{side} vdd fold_{side} {fold:.6e}",
-                  f"xsw_{side} if gsw fold_{side} vdd sky130_fd_pr__pfet_01v8 {SWITCH}",
-                  f"cfold_{side} fold_{side} 0 {FOLD_CAP:.3e}"]
+                  *fold_node(f"fold{side}", f"fold_{side}", fold)]
     lines += ["xgm rfp rfn fold_p fold_n vbm vba 0 hodmix_gm",
               ".save v(xgm.gp) v(xgm.ga_p)",
               ".control", "set num_threads=1", "set filetype=binary",
               f"ac lin 11 {tones[0]:.6g} {tones[1]:.6g}", "write drive.raw", ".endc", ".end"]
-    run_deck(folder / "drive.sp", preamble(f"gate drive at {corner['name']}", models, corner, gate_switch)
+    run_deck(folder / "drive.sp", preamble(f"gate drive at {corner['name']}", models, corner, gates)
              + "\n".join(lines) + "\n", folder)
     raw = read_raw(folder / "drive.raw")
     ends = [0, -1]
@@ -449,7 +625,7 @@ def gate_drive(corner, models, folder, freq, gate_switch, bias, shift):
     return dict(tones=tones, mt=np.abs(mt), at=at / mt)
 
 
-def two_tone(tag, corner, models, folder, gate_switch, bias, fingers, shifts, drive):
+def two_tone(tag, corner, models, folder, gates, bias, fingers, shifts, drive):
     """IIP3 of MT + AT on one fold node for each shift, from one transient with ideal gate tones.
 
     The fold node is the one the G_m'' sweeps use. Each shift has its own fold node, and all share the MT and AT
@@ -467,19 +643,17 @@ def two_tone(tag, corner, models, folder, gate_switch, bias, fingers, shifts, dr
              f"vat2 at at1 dc 0 sin(0 {at_amplitude[1]:.6e} {high:.6g} 0 0 {at_phase[1]:.4f})"]
     saves = []
     for k, shift in enumerate(shifts):
-        lines += [f"ifold_t{k} vdd f_t{k} {fold:.6e}",
-                  f"xsw_t{k} if gsw f_t{k} vdd sky130_fd_pr__pfet_01v8 {SWITCH}",
-                  f"cfold_t{k} f_t{k} 0 {FOLD_CAP:.3e}",
+        lines += [*fold_node(f"t{k}", f"f_t{k}", fold),
                   f"vsd_t{k} f_t{k} d_t{k} 0",
-                  f"xmt_t{k} d_t{k} mt 0 0 sky130_fd_pr__nfet_01v8 {geometry(MT_FINGERS)}",
+                  f"xmt_t{k} d_t{k} mt 0 0 {MT['model']} {parameters(MT)}",
                   f"vsh_t{k} ga_t{k} at dc {-shift:.6f}",
-                  f"xat_t{k} d_t{k} ga_t{k} 0 0 sky130_fd_pr__nfet_01v8 {geometry(fingers)}"]
+                  f"xat_t{k} d_t{k} ga_t{k} 0 0 {AT['model']} {geometry(fingers)}"]
         saves.append(f"i(vsd_t{k})")
     lines += [".save " + " ".join(saves[k:k + 40]) for k in range(0, len(saves), 40)]
     lines += [".control", "set num_threads=1", "set filetype=binary",
               f"tran {TWO_TONE_STEP:.3g} {stop:.6g} 0 {TWO_TONE_STEP:.3g}", "linearize", f"write {tag}.raw",
               ".endc", ".end"]
-    run_deck(folder / f"{tag}.sp", preamble(f"{tag} two-tone at {corner['name']}", models, corner, gate_switch)
+    run_deck(folder / f"{tag}.sp", preamble(f"{tag} two-tone at {corner['name']}", models, corner, gates)
              + "\n".join(lines) + "\n", folder)
     raw = read_raw(folder / f"{tag}.raw")
     plan = Plan(pin_dbm=PIN_DBM, if_tones=tuple(drive["tones"]), window=TWO_TONE_WINDOW, starts=TWO_TONE_STARTS,
@@ -521,14 +695,14 @@ def two_tone_optimum(rows):
     return float(np.clip(-curve[1] / (2 * curve[0]), shift[k - 1], shift[k + 1]))
 
 
-def two_tone_check(corner, models, folder, freq, gate_switch, data, bias, chosen):
+def two_tone_check(corner, models, folder, freq, gates, data, bias, chosen):
     """Two-tone scan around the G_m'' pick, then one run at the optimum it gives."""
     started = cpu_seconds()
-    drive = gate_drive(corner, models, folder, freq, gate_switch, bias, chosen["shift"])
+    drive = gate_drive(corner, models, folder, freq, gates, bias, chosen["shift"])
     shifts = chosen["shift"] + TWO_TONE_SHIFTS
-    scan = two_tone("scan", corner, models, folder, gate_switch, bias, chosen["fingers"], shifts, drive)
+    scan = two_tone("scan", corner, models, folder, gates, bias, chosen["fingers"], shifts, drive)
     best = two_tone_optimum(scan)
-    confirm = two_tone("optimum", corner, models, folder, gate_switch, bias, chosen["fingers"], [best], drive)[0]
+    confirm = two_tone("optimum", corner, models, folder, gates, bias, chosen["fingers"], [best], drive)[0]
     for row in scan + [confirm]:
         row["i_at"] = at_current(data, bias - row["shift"], chosen["fingers"])
     return dict(scan=scan, optimum=confirm, pick=scan[len(scan) // 2], drive=drive, fingers=chosen["fingers"],
@@ -596,23 +770,21 @@ def pick(rows, tolerance_db=TOLERANCE_DB):
     return min((row for row in good if row["fingers"] == narrowest), key=lambda row: row["residual"])
 
 
-def size_corner(corner, models, folder, freq, gate_switch, design=None):
-    """Sweep, coarse and fine grids of real MT + AT sums, and the checks of the picks; design is the tt AT.
+def size_corner(corner, models, folder, freq, gates):
+    """Sweep, coarse and fine grids of real MT + AT sums, the checks of the picks, and the bias-law inputs.
 
     Every pick is made on MT and AT together on one fold node. Adding the AT alone to the MT alone overstates the
     AT by about a third, because the MT swings the fold node by about 0.7 of the gate swing, and the AT's drain
     coupling (DIBL) works against its gate. The fold node's phase at F also gives both transistors the imaginary
     G_m'' that the AT cannot cancel.
     """
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     target = MT_CURRENT * ptat(corner)
     budget = at_budget(corner) * target
-    data = sweep(corner, models, folder, freq, gate_switch)
+    data = sweep(corner, models, folder, freq, gates)
     bias = mt_bias(data, target)
 
     coarse_plan = [(n, round(float(s), 4)) for n in COARSE_FINGERS for s in COARSE_SHIFTS]
-    mt_alone, coarse = candidates("coarse", corner, models, folder, freq, gate_switch, bias, coarse_plan)
+    mt_alone, coarse = candidates("coarse", corner, models, folder, freq, gates, bias, coarse_plan)
     for row in coarse:
         row["residual"] = abs(row["gm2_rf"])
     centres = [best_shift([row for row in coarse if row["fingers"] == n]) for n in COARSE_FINGERS]
@@ -621,7 +793,7 @@ def size_corner(corner, models, folder, freq, gate_switch, design=None):
         centre = np.interp(n, list(COARSE_FINGERS), centres)
         for k in range(-round(FINE_SPAN / FINE_SHIFT), round(FINE_SPAN / FINE_SHIFT) + 1):
             fine_plan.add((n, round(FINE_SHIFT * round(centre / FINE_SHIFT) + k * FINE_SHIFT, 4)))
-    _, rows = candidates("fine", corner, models, folder, freq, gate_switch, bias, sorted(fine_plan))
+    _, rows = candidates("fine", corner, models, folder, freq, gates, bias, sorted(fine_plan))
     for row in rows:
         row["residual"] = abs(row["gm2_rf"])
         row["allowed"] = row["i_at"] <= budget
@@ -629,30 +801,109 @@ def size_corner(corner, models, folder, freq, gate_switch, design=None):
     if not allowed:
         raise SizingError(f"no candidate within the AT budget at {corner['name']}")
     picks = {"chosen": pick(allowed), "free": pick(rows)}
-    fingers = design["fingers"] if design else picks["chosen"]["fingers"]
+    fingers = AT_FINGERS
     picks["at_design"] = min((row for row in rows if row["fingers"] == fingers), key=lambda row: row["residual"])
-    laws = {}
-    if design:
-        laws["fixed_shift"] = design["shift"]
-        laws["ptat_density"] = shift_for_density(data, bias, design["density"] * ptat(corner))
-        laws["fixed_density"] = shift_for_density(data, bias, design["density"])
-
-    # Checks: each pick with the shift off by the error, and the laws at their exact shifts.
+    # each pick with the shift off by the error
     check_plan = []
     for row in picks.values():
         check_plan += [(row["fingers"], row["shift"] - SHIFT_ERROR), (row["fingers"], row["shift"] + SHIFT_ERROR)]
-    check_plan += [(fingers, shift) for shift in laws.values()]
-    _, checks = candidates("check", corner, models, folder, freq, gate_switch, bias, check_plan)
-    for row in checks:
-        row["residual"] = abs(row["gm2_rf"])
+    _, checks = candidates("check", corner, models, folder, freq, gates, bias, check_plan)
     for k, row in enumerate(picks.values()):
-        row["error_residual"] = max(checks[2 * k]["residual"], checks[2 * k + 1]["residual"])
-    law_rows = dict(zip(laws, checks[2 * len(picks):]))
-    if not design:
-        # Every law gives back the tt pick at tt, by construction.
-        law_rows = dict.fromkeys(("fixed_shift", "ptat_density", "fixed_density"), picks["chosen"])
-    return dict(corner=corner, data=data, bias=bias, target=target, budget=budget, mt=mt_alone, rows=rows,
-                laws=law_rows, **picks)
+        row["error_residual"] = max(abs(checks[2 * k]["gm2_rf"]), abs(checks[2 * k + 1]["gm2_rf"]))
+    return dict(corner=corner, models=models, folder=folder, gates=gates, data=data, bias=bias, target=target,
+                budget=budget, mt=mt_alone, rows=rows, codes=bias_codes(corner, models, folder),
+                replicas=replica_curves(corner, models, folder), **picks)
+
+
+# Bias laws
+
+LAWS = {
+    "replica": "AT replica at a PTAT density",
+    "mt_blend": "AT replica blended with the MT replica",
+    "long_blend": "AT replica blended with the long-channel replica",
+}
+
+
+def law_gates(results, law, weight):
+    """vba of a law at every corner, pinned at tt to the code-100 vba of hodmix_bias; None if it cannot be pinned.
+
+    The AT replica's density is what the pin leaves free. The MT replica term is the bias block's own vbm, and the
+    long-channel replica runs at its density in the bias block at tt, times T/300.15 K. Every law carries the
+    string's code-100 drop of that corner (vba at code 100 less vba at code 111), as the bias block does.
+    """
+    def string(result):
+        return result["codes"]["vba"][DEFAULT_CODE] - result["codes"]["vba"][-1]
+
+    def other(result):
+        if law == "mt_blend":
+            return result["codes"]["vbm"]
+        return replica_voltage(result["replicas"]["long"], results[0]["codes"]["long_density"])
+
+    tt = results[0]
+    pin = tt["codes"]["vba"][DEFAULT_CODE] - string(tt)
+    rest = 0.0 if law == "replica" else (1 - weight) * other(tt)
+    density = replica_density(tt["replicas"]["at"], (pin - rest) / weight)
+    if density is None:
+        return None
+    gates = {}
+    for result in results:
+        rest = 0.0 if law == "replica" else (1 - weight) * other(result)
+        gates[result["corner"]["name"]] = weight * replica_voltage(result["replicas"]["at"], density) + rest \
+            + string(result)
+    return dict(weight=weight, density=density, gates=gates)
+
+
+def law_steps(results, gates):
+    """Distance of a law's vba from each corner's optimum in code steps of that corner, with the tt offset kept.
+
+    The whole mixer's optimum at tt lies above the stage's, and code 100 is held there, so every corner's target
+    is its stage optimum plus that tt offset.
+    """
+    tt = results[0]
+    offset = tt["codes"]["vba"][DEFAULT_CODE] - (tt["bias"] - tt["at_design"]["shift"])
+    steps = {}
+    for result in results:
+        name = result["corner"]["name"]
+        target = result["bias"] - result["at_design"]["shift"] + offset
+        step = (result["codes"]["vba"][0] - result["codes"]["vba"][-1]) / (len(CODES) - 1)
+        steps[name] = (gates[name] - target) / step
+    return steps, offset
+
+
+def worst_step(results, steps):
+    return max(abs(steps[result["corner"]["name"]]) for result in results if result["corner"]["locked"])
+
+
+def choose_laws(results, freq):
+    """Each law at its best weight over the locked corners, the built cell beside them, and their residuals."""
+    laws = {}
+    for law in LAWS:
+        best, sweep = None, {}
+        for weight in ([1.0] if law == "replica" else BLEND_WEIGHTS[:-1]):
+            found = law_gates(results, law, float(weight))
+            if found is None:
+                continue
+            found["steps"], offset = law_steps(results, found["gates"])
+            sweep[float(weight)] = worst_step(results, found["steps"])
+            if best is None or sweep[float(weight)] < worst_step(results, best["steps"]):
+                best = found
+        if best is None:
+            raise SizingError(f"{LAWS[law]}: no weight pins tt")
+        best["sweep"] = sweep
+        laws[law] = best
+    cell = dict(gates={result["corner"]["name"]: result["codes"]["vba"][DEFAULT_CODE] for result in results})
+    cell["steps"], offset = law_steps(results, cell["gates"])
+    laws["cell"] = cell
+
+    # residual of each law at the stage gate it stands for
+    for result in results:
+        name = result["corner"]["name"]
+        plan = [(AT_FINGERS, result["bias"] - (law["gates"][name] - offset)) for law in laws.values()]
+        _, rows = candidates("law", result["corner"], result["models"], result["folder"], freq, result["gates"],
+                             result["bias"], plan)
+        for law, row in zip(laws.values(), rows):
+            law.setdefault("residual", {})[name] = abs(row["gm2_rf"])
+    return laws, offset
 
 
 SPICEINIT = "\n".join([
@@ -673,13 +924,16 @@ def decibels(value, mt):
     return 20 * math.log10(value / abs(mt["gm2_rf"]))
 
 
-def table_rows(results):
+def table_rows(results, laws, offset):
     rows = []
     for result in results:
         corner, chosen, free, design, mt = (result[key] for key in ("corner", "chosen", "free", "at_design", "mt"))
+        name = corner["name"]
         row = {
-            "corner": corner["name"], "process": corner["process"], "vdd_v": corner["vdd"], "temp_c": corner["temp"],
-            "res_cap": corner["passives"], "i_mt_target_ua": result["target"] * 1e6, "vgs_mt_v": result["bias"],
+            "corner": name, "locked": "yes" if corner["locked"] else "no", "process": corner["process"],
+            "vdd_v": corner["vdd"], "temp_c": corner["temp"], "res_cap": corner["passives"],
+            "i_mt_target_ua": result["target"] * 1e6, "vgs_mt_v": result["bias"], "switch_gate_v": result["gates"]["switch"],
+            "cascode_gate_v": result["gates"]["cascode"],
             "fold_v": chosen["fold"], "at_fingers": chosen["fingers"], "at_width_um": chosen["fingers"] * FINGER,
             "shift_mv": chosen["shift"] * 1e3, "i_at_ua": chosen["i_at"] * 1e6,
             "i_at_pct": 100 * chosen["i_at"] / chosen["i_mt"], "at_density_ua_um": density(chosen),
@@ -694,77 +948,90 @@ def table_rows(results):
             "free_fingers": free["fingers"], "free_shift_mv": free["shift"] * 1e3,
             "free_i_at_pct": 100 * free["i_at"] / free["i_mt"], "free_residual_db": decibels(free["residual"], mt),
             "design_fingers": design["fingers"], "design_shift_mv": design["shift"] * 1e3,
+            "design_gate_v": result["bias"] - design["shift"],
             "design_density_ua_um": density(design),
-            "design_density_ptat_ua_um": density(design) * T_REFERENCE / (corner["temp"] + 273.15),
+            "design_density_ptat_ua_um": density(design) / ptat(corner),
             "design_i_at_pct": 100 * design["i_at"] / design["i_mt"],
             "design_residual_db": decibels(design["residual"], mt),
             "design_residual_shift_error_db": decibels(design["error_residual"], mt),
+            "target_vba_v": result["bias"] - design["shift"] + offset,
+            "target_code": code_of(result["codes"]["vba"], result["bias"] - design["shift"] + offset),
+            "cell_vbm_v": result["codes"]["vbm"],
+            "long_density_ua_um": result["codes"]["long_density"] * 1e6,
+            "cell_step_mv": 1e3 * (result["codes"]["vba"][0] - result["codes"]["vba"][-1]) / (len(CODES) - 1),
         }
-        for law, law_row in result["laws"].items():
-            row[f"{law}_shift_mv"] = law_row["shift"] * 1e3
-            row[f"{law}_i_at_pct"] = 100 * law_row["i_at"] / law_row["i_mt"]
-            row[f"{law}_residual_db"] = decibels(law_row["residual"], mt)
+        for law, found in laws.items():
+            row[f"{law}_vba_v"] = found["gates"][name]
+            row[f"{law}_steps"] = found["steps"][name]
+            row[f"{law}_residual_db"] = decibels(found["residual"][name], mt)
         for key, value in row.items():
             if isinstance(value, float) and not math.isfinite(value):
-                raise SizingError(f"{corner['name']}: {key} is not finite")
+                raise SizingError(f"{name}: {key} is not finite")
         rows.append(row)
     return rows
 
 
-LAWS = {"fixed_shift": "a fixed shift", "ptat_density": "a replica at the tt current density times T/300.15 K",
-        "fixed_density": "a replica at the tt current density held flat"}
+def law_summary(rows, laws):
+    """Worst code-step error and residual of each law over the locked corners."""
+    locked = [row for row in rows if row["locked"] == "yes"]
+    summary = {}
+    for law in laws:
+        worst = max(locked, key=lambda row: abs(row[f"{law}_steps"]))
+        residual = max(locked, key=lambda row: row[f"{law}_residual_db"])
+        summary[law] = dict(steps=worst[f"{law}_steps"], where=worst["corner"],
+                            residual=residual[f"{law}_residual_db"], residual_where=residual["corner"])
+    return summary
 
 
-def law_paragraph(rows):
+def law_paragraph(rows, laws, summary):
     """Which AT bias law the table supports, from its numbers."""
-    tt = rows[0]
-    worst = {law: max(rows, key=lambda row: row[f"{law}_residual_db"]) for law in LAWS}
-    ranked = sorted(LAWS, key=lambda law: worst[law][f"{law}_residual_db"])
+    ranked = sorted(LAWS, key=lambda law: abs(summary[law]["steps"]))
     best = ranked[0]
-    low = min(rows, key=lambda row: row["design_shift_mv"])
-    high = max(rows, key=lambda row: row["design_shift_mv"])
-    sparse = min(rows, key=lambda row: row["design_density_ptat_ua_um"])
-    dense = max(rows, key=lambda row: row["design_density_ptat_ua_um"])
-    current = max(rows, key=lambda row: row[f"{best}_i_at_pct"])
+    room = sorted((row for row in rows if row["temp_c"] == 27), key=lambda row: row["design_density_ua_um"])
     text = [
-        f"With the AT held at {tt['design_fingers']} fingers, the best shift runs from {low['design_shift_mv']:.0f} mV "
-        f"({low['corner']}) to {high['design_shift_mv']:.0f} mV ({high['corner']}), while the best current density "
-        f"times 300.15 K/T runs from {sparse['design_density_ptat_ua_um']:.2f} uA/um ({sparse['corner']}) to "
-        f"{dense['design_density_ptat_ua_um']:.2f} uA/um ({dense['corner']}).",
-        "The worst residual over the corners is "
-        + ", ".join(f"{worst[law][f'{law}_residual_db']:.1f} dB at {worst[law]['corner']} for {LAWS[law]}" for law in ranked)
-        + ".",
-        f"The table therefore supports {LAWS[best]}.",
+        "At 27 C the best AT density is "
+        + ", ".join(f"{row['design_density_ua_um']:.2f} uA/um at {row['corner']}" for row in room)
+        + ", so the AT needs more current, relative to its own threshold, as the process gets faster.",
+        "Over the locked corners the worst distance of code 100 from the optimum is "
+        + ", ".join(f"{abs(summary[law]['steps']):.2f} steps ({summary[law]['where']}) for {describe(law, laws)}"
+                    for law in ranked) + ".",
+        f"The table therefore supports {describe(best, laws)}.",
     ]
-    margin = worst[ranked[1]][f"{ranked[1]}_residual_db"] - worst[best][f"{best}_residual_db"]
-    if margin < 1.0:
-        text.append(f"Its lead over {LAWS[ranked[1]]} is only {margin:.1f} dB, so either would do at these corners.")
-    room = [row for row in rows if row["temp_c"] == 27]
-    if len({row["process"] for row in room}) == 3:
-        room.sort(key=lambda row: row["design_density_ua_um"])
-        text.append(
-            "At 27 C the best density is " + ", ".join(f"{row['design_density_ua_um']:.2f} uA/um at {row['corner']}" for row in room)
-            + ", so the AT needs more current, relative to its own threshold, as the process gets faster. A law that "
-            "follows the AT alone cannot give that, and the residual it leaves is largest where the process is "
-            "furthest from typical.")
-    text.append(f"Under {LAWS[best]} the AT draws at most {current[f'{best}_i_at_pct']:.1f} % of I_MT "
-                f"({current['corner']}).")
+    cell = summary["cell"]
+    text.append(f"The bias block as built puts code 100 at most {abs(cell['steps']):.2f} steps from the optimum "
+                f"({cell['where']}), and its worst residual is {cell['residual']:.1f} dB ({cell['residual_where']}).")
+    missed = [row for row in rows if row["locked"] == "yes" and abs(row["cell_steps"]) > 1.5]
+    if missed:
+        text.append("Code 100 lies more than one and a half steps from the optimum at "
+                    + ", ".join(f"{row['corner']} ({row['cell_steps']:+.2f})" for row in missed)
+                    + ", so the best code there is expected to be two or more codes away.")
     return " ".join(text)
 
 
-def markdown(rows, freq, command, gate_switch, cpu, check):
+def describe(law, laws):
+    found = laws[law]
+    if law == "replica":
+        return f"the {LAWS[law]} ({found['density'] * 1e6:.3f} uA/um at 27 C)"
+    if law == "cell":
+        return "the bias block as built"
+    return f"the {LAWS[law]} at weight {found['weight']:.2f} ({found['density'] * 1e6:.3f} uA/um at 27 C)"
+
+
+def markdown(rows, laws, offset, freq, command, cpu, check):
     tt = rows[0]
+    summary = law_summary(rows, laws)
     lines = [
         f"# hodmix_gm sizing at {freq / 1e9:g} GHz",
         "",
-        f"Made by `hodmix/size.py` with `{command}` ({cpu:.0f} s of CPU). The figures are ngspice results for nfet_01v8 "
-        f"(L 0.15 um, 2 um fingers) with the drain on the fold node as the core presents it with the LO static: a "
-        f"{FOLD_CURRENT * 1e3:g} mA x T/300.15 K fold source, one on-switch (pfet_01v8 70/0.15, gate at "
-        f"{gate_switch:.3f} V, drain at {IF_LEVEL} V) and {FOLD_CAP * 1e15:.0f} fF. The MT is 20 um (10 fingers) at "
-        f"{MT_CURRENT * 1e3:g} mA x T/300.15 K. G_m'' is the second derivative of a least-squares cubic through five "
-        f"points of G_m 5 mV apart in V_GS, at DC and at F, for MT and AT together on one fold node. The bench holds "
-        f"no kit resistor or capacitor, so the passive crossings (ss_rcl with res and cap low, ff_rch with res and cap "
-        f"high) are run at 27 C and 1.8 V and differ from ss and ff only in temperature and supply.",
+        f"Made by `hodmix/size.py` with `{command}` ({cpu:.0f} s of CPU). The figures are ngspice results for the MT "
+        f"and AT of hodmix_gm (nfet_01v8, L {LENGTH:g} um, {FINGER:g} um fingers, MT {MT['w']:g} um) with their drains "
+        f"on the fold node as the core presents it with the LO static: an ideal {FOLD_CURRENT * 1e3:g} mA fold current "
+        f"into the cascode of hodmix_fold, one switch of hodmix_quad on and one off, and the IF at {IF_LEVEL} V. The "
+        f"MT runs at {MT_CURRENT * 1e3:g} mA. Both currents scale as T/300.15 K. At each corner the on-switch gate "
+        f"holds the fold node at {FOLD_TARGET} V with I_fold - I_MT, as vbl does in the core, and the cascode gate "
+        f"leaves {FOLD_SOURCE_VSD} V across the fold source. G_m'' is the second derivative of a least-squares cubic "
+        f"through five points of G_m 5 mV apart in V_GS, at DC and at F, for MT and AT together on one fold node. "
+        f"The passive crossings (ss_rcl with res and cap low, ff_rch with res and cap high) run at 27 C and 1.8 V.",
         "",
         f"The residual is abs G''_sum over abs G''_MT at F. Each pick is the narrowest AT within {TOLERANCE_DB:g} dB of "
         f"the lowest residual found from {FINGERS[0]} to {FINGERS[1]} fingers, with the AT current held to 5 % of "
@@ -796,27 +1063,65 @@ def markdown(rows, freq, command, gate_switch, cpu, check):
                      f"| {row['free_residual_db']:.1f} |")
     lines += [
         "",
-        f"## Bias law with the AT at {tt['design_fingers']} fingers",
+        f"## The AT of hodmix_gm ({AT_FINGERS} fingers)",
         "",
-        "The AT width is fixed in the layout, so the law is judged with the tt pick at every corner. The best shift "
-        "and density are free at each corner. The fixed-shift law keeps the tt shift. The PTAT replica keeps the tt "
-        "density times T/300.15 K, as a replica fed from the PTAT reference does, and the flat replica keeps the tt "
-        "density. These columns ignore the budget.",
-        "",
-        "| Corner | Best shift (mV) | Best J_AT (uA/um) | Best J_AT x 300.15 K/T | Best I_AT (%) | Best residual (dB) "
-        "| Fixed shift: I_AT (%) | Fixed shift: residual (dB) | PTAT replica: shift (mV) | PTAT replica: I_AT (%) "
-        "| PTAT replica: residual (dB) | Flat replica: shift (mV) | Flat replica: residual (dB) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Corner | Best shift (mV) | Best AT gate (V) | J_AT (uA/um) | J_AT x 300.15 K/T (uA/um) | I_AT/I_MT (%) "
+        "| Residual (dB) | With shift error (dB) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         lines.append(
-            f"| {row['corner']} | {row['design_shift_mv']:.0f} | {row['design_density_ua_um']:.2f} "
-            f"| {row['design_density_ptat_ua_um']:.2f} | {row['design_i_at_pct']:.1f} | {row['design_residual_db']:.1f} "
-            f"| {row['fixed_shift_i_at_pct']:.1f} | {row['fixed_shift_residual_db']:.1f} "
-            f"| {row['ptat_density_shift_mv']:.0f} | {row['ptat_density_i_at_pct']:.1f} "
-            f"| {row['ptat_density_residual_db']:.1f} | {row['fixed_density_shift_mv']:.0f} "
-            f"| {row['fixed_density_residual_db']:.1f} |")
-    lines += ["", "## Bias law", "", law_paragraph(rows)]
+            f"| {row['corner']} | {row['design_shift_mv']:.0f} | {row['design_gate_v']:.3f} "
+            f"| {row['design_density_ua_um']:.2f} | {row['design_density_ptat_ua_um']:.2f} | {row['design_i_at_pct']:.1f} "
+            f"| {row['design_residual_db']:.1f} | {row['design_residual_shift_error_db']:.1f} |")
+    lines += [
+        "",
+        "## Bias laws",
+        "",
+        f"Code 100 of hodmix_bias puts the AT gate at {tt['cell_vba_v']:.3f} V "
+        f"at tt, {offset * 1e3:.0f} mV above the stage's optimum, because the whole mixer peaks there. Each law is held "
+        f"to that vba at tt, and its target at every other corner is the stage's optimum plus the same {offset * 1e3:.0f} mV. "
+        "The error is given in code steps of hodmix_bias at that corner, and the residual is taken at the law's vba "
+        "less that offset. The AT replica's density is what the pin at tt leaves free, and each blend is taken at the "
+        "weight of the AT replica that gives the smallest worst error over the locked corners. The MT replica term is "
+        f"the bias block's vbm, and the long-channel replica is the bias block's ({LONG['w']:g}/{LONG['l']:g}) at "
+        f"its tt density of {tt['long_density_ua_um']:.2f} uA/um x T/300.15 K.",
+        "",
+        "| Law | AT replica weight | AT replica density at 27 C (uA/um) | Worst error (steps) | Where "
+        "| Worst residual (dB) | Where |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for law in list(LAWS) + ["cell"]:
+        found, worst = laws[law], summary[law]
+        weight = f"{found['weight']:.2f}" if "weight" in found else "-"
+        replica = f"{found['density'] * 1e6:.3f}" if "density" in found else "-"
+        title = "bias block as built" if law == "cell" else LAWS[law]
+        lines.append(f"| {title} | {weight} | {replica} | {worst['steps']:+.2f} | {worst['where']} "
+                     f"| {worst['residual']:.1f} | {worst['residual_where']} |")
+    lines += [
+        "",
+        "| Corner | Target vba (V) | Target code | Step (mV) | " + " | ".join(
+            f"{'Built' if law == 'cell' else LAWS[law]}: vba (V), steps, residual (dB)" for law in list(LAWS) + ["cell"]) + " |",
+        "|---|---|---|---|" + "---|" * (len(LAWS) + 1),
+    ]
+    for row in rows:
+        lines.append(f"| {row['corner']} | {row['target_vba_v']:.3f} | {row['target_code']:.1f} | {row['cell_step_mv']:.1f} | "
+                     + " | ".join(
+            f"{row[f'{law}_vba_v']:.3f}, {row[f'{law}_steps']:+.2f}, {row[f'{law}_residual_db']:.1f}"
+            for law in list(LAWS) + ["cell"]) + " |")
+    weights = sorted(set(laws["mt_blend"]["sweep"]) | set(laws["long_blend"]["sweep"]))
+    lines += [
+        "",
+        "Worst error over the locked corners (steps) against the weight of the AT replica in each blend:",
+        "",
+        "| Law | " + " | ".join(f"{weight:.2f}" for weight in weights) + " |",
+        "|---|" + "---|" * len(weights),
+    ]
+    for law in ("mt_blend", "long_blend"):
+        sweep = laws[law]["sweep"]
+        lines.append(f"| {LAWS[law]} | " + " | ".join(
+            f"{sweep[weight]:.2f}" if weight in sweep else "-" for weight in weights) + " |")
+    lines += ["", law_paragraph(rows, laws, summary)]
     lines += ["", "## Two-tone check at tt", ""] + two_tone_lines(check)
     return "\n".join(lines) + "\n"
 
@@ -826,7 +1131,7 @@ def two_tone_lines(check):
     tones = " and ".join(f"{tone / 1e9:g}" for tone in drive["tones"])
     lines = [
         f"The G_m'' pick is checked with a two-tone transient of the MT and the {check['fingers']}-finger AT on the "
-        f"same fold node (fold source, on-switch and {FOLD_CAP * 1e15:.0f} fF), with ideal gate tones at {tones} GHz. "
+        f"same fold node, with ideal gate tones at {tones} GHz. "
         f"Each tone is what {PIN_DBM:g} dBm available from the 50 ohm source gives at the MT gate through the bench's "
         f"match and hodmix_gm's input network ({SOURCE_TONE * drive['mt'][0] * 1e3:.2f} mV, from an .ac run), and "
         f"the AT gate gets {abs(drive['at'][0]):.3f} of it at {math.degrees(np.angle(drive['at'][0])):+.1f} degrees, "
@@ -857,7 +1162,7 @@ def figure(path, tt, final):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    data, chosen = tt["data"], tt["chosen"]
+    data, chosen = tt["data"], tt["at_design"]
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 7))
     for name, v, part in (("MT alone", data["v"], data["mt"]), ("AT alone", final["v"], final["at"]),
                           ("MT + AT", final["v"], final["sum"])):
@@ -867,13 +1172,16 @@ def figure(path, tt, final):
         axis.axvline(tt["bias"], color="grey", linestyle=":", label="MT bias")
         axis.grid(True, alpha=0.3)
         axis.legend()
+    shown = (data["v"] >= 0.6) & (data["v"] <= 1.05)
+    scale = 1.5e3 * np.nanmax(np.abs(data["mt"]["gm2_dc"][shown]))
     top.set_ylabel("g_m'' at DC (mS/V$^2$)")
-    top.set_ylim(-250, 250)
+    top.set_ylim(-scale, scale)
     bottom.set_ylabel("|G_m''| at F (mS/V$^2$)")
-    bottom.set_ylim(0, 250)
+    bottom.set_ylim(0, scale)
     bottom.set_xlabel("MT V_GS (V)")
     bottom.set_xlim(0.6, 1.05)
-    top.set_title(f"tt: MT 20 um, AT {chosen['fingers'] * FINGER:g} um, shift {chosen['shift'] * 1e3:.0f} mV")
+    top.set_title(f"make size, tt, schematic devices: MT {MT['w']:g} um, AT {chosen['fingers'] * FINGER:g} um, "
+                  f"shift {chosen['shift'] * 1e3:.0f} mV")
     fig.tight_layout()
     fig.savefig(path, dpi=120)
     plt.close(fig)
@@ -883,14 +1191,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--freq", type=float, default=2.44e9)
     parser.add_argument("--out", type=Path, default=Path("build/size"))
-    parser.add_argument("--corners", default=",".join(corner["name"] for corner in CORNERS),
-                        help="comma-separated; tt always runs, first")
+    parser.add_argument("--corners", help="comma-separated, of the locked corners and the crossings "
+                        f"{', '.join(corner['name'] for corner in CROSSINGS)}; tt always runs, first; default all")
     args = parser.parse_args(argv)
-    names = set(args.corners.split(","))
-    unknown = names - {corner["name"] for corner in CORNERS}
+    try:
+        known = [dict(corner, locked=True) for corner in locked_corners()]
+        known += [dict(corner, locked=False) for corner in CROSSINGS]
+    except (SizingError, OSError, KeyError, ValueError) as error:
+        print(f"size: corners: {error}", file=sys.stderr)
+        return 1
+    names = set(args.corners.split(",")) if args.corners else {corner["name"] for corner in known}
+    unknown = names - {corner["name"] for corner in known}
     if unknown:
         parser.error(f"unknown corners: {', '.join(sorted(unknown))}")
-    corners = [corner for corner in CORNERS if corner["name"] == "tt" or corner["name"] in names]
+    corners = [corner for corner in known if corner["name"] == "tt" or corner["name"] in names]
     out = args.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
     (out / ".spiceinit").write_text(SPICEINIT)
@@ -898,15 +1212,16 @@ def main(argv=None):
 
     try:
         models = {corner["name"]: model_header(corner, out) for corner in corners}
-        gate_switch = switch_gate(corners[0], models["tt"], out)
         results = []
         for corner in corners:
             started = time.time()
-            design = None
-            if results:
-                chosen = results[0]["chosen"]
-                design = dict(fingers=chosen["fingers"], shift=chosen["shift"], density=chosen["i_at"] / chosen["fingers"])
-            result = size_corner(corner, models[corner["name"]], out / corner["name"], args.freq, gate_switch, design)
+            folder = out / corner["name"]
+            folder.mkdir(parents=True, exist_ok=True)
+            # before the gate solves, which need the finger handling as well
+            (folder / ".spiceinit").write_text(SPICEINIT)
+            gates = dict(switch=switch_gate(corner, models[corner["name"]], folder),
+                         cascode=cascode_gate(corner, models[corner["name"]], folder))
+            result = size_corner(corner, models[corner["name"]], folder, args.freq, gates)
             results.append(result)
             chosen = result["chosen"]
             print(f"{corner['name']}: V_GS {result['bias']:.3f} V, AT {chosen['fingers']} fingers, shift "
@@ -914,16 +1229,21 @@ def main(argv=None):
                   f"{decibels(chosen['residual'], result['mt']):.1f} dB ({time.time() - started:.0f} s)", flush=True)
 
         tt = results[0]
-        final = final_sweep(tt["corner"], models["tt"], out / "tt", args.freq, gate_switch, tt["data"],
-                            tt["chosen"]["fingers"], tt["chosen"]["shift"])
+        final = final_sweep(tt["corner"], models["tt"], out / "tt", args.freq, tt["gates"], tt["data"],
+                            AT_FINGERS, tt["at_design"]["shift"])
         at_bias = int(np.argmin(np.abs(final["v"] - tt["bias"])))
         if not all(np.isfinite(final[part]["gm2_rf"][at_bias]) for part in ("sum", "at")):
             raise SizingError("the tt curves are not finite at the MT bias")
         write_curves(out / "gm_curves_tt.csv", tt, final)
         figure(out / "gm2.png", tt, final)
-        rows = table_rows(results)
-        check = two_tone_check(tt["corner"], models["tt"], out / "tt", args.freq, gate_switch, tt["data"], tt["bias"],
-                               tt["chosen"])
+        laws, offset = choose_laws(results, args.freq)
+        rows = table_rows(results, laws, offset)
+        summary = law_summary(rows, laws)
+        for law in list(LAWS) + ["cell"]:
+            print(f"{describe(law, laws)}: worst {summary[law]['steps']:+.2f} steps at {summary[law]['where']}",
+                  flush=True)
+        check = two_tone_check(tt["corner"], models["tt"], out / "tt", args.freq, tt["gates"], tt["data"],
+                               tt["bias"], tt["at_design"])
         optimum = check["optimum"]
         print(f"tt two-tone: G_m'' pick {check['pick']['shift'] * 1e3:.0f} mV gives {check['pick']['iip3']:.1f} dBm, "
               f"optimum {optimum['shift'] * 1e3:.1f} mV gives {optimum['iip3']:.1f} dBm ({check['cpu']:.0f} s)",
@@ -944,8 +1264,8 @@ def main(argv=None):
         for row in check["scan"] + [check["optimum"]]:
             writer.writerow([f"{row['shift'] * 1e3:.2f}", f"{check['bias'] - row['shift']:.4f}",
                              f"{row['i_at'] * 1e6:.2f}", f"{row['iip3']:.3f}"])
-    (out / "size_table.md").write_text(markdown(rows, args.freq, command, gate_switch, cpu, check))
-    print(f"switch gate {gate_switch:.3f} V, CPU {cpu:.0f} s, table in {out / 'size_table.md'}")
+    (out / "size_table.md").write_text(markdown(rows, laws, offset, args.freq, command, cpu, check))
+    print(f"CPU {cpu:.0f} s, table in {out / 'size_table.md'}")
     return 0
 
 
