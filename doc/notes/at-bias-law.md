@@ -12,13 +12,13 @@ the two replicas alike and the current between them (about 4 uA at tt) does not
 change with the code. Code 100 puts vba at 0.612 V at tt, where the step row
 was tuned, and each code step moves vba by 10.8 mV at tt.
 
-The short AT replica follows the AT's threshold and temperature exactly. The
+The short AT replica follows the AT's threshold and temperature closely. The
 long-channel replica moves less over process and falls more slowly with
 temperature, so mixing it in lifts vba at the fast and hot corners, where the
 MT's |g_m''| at its fixed current is largest. Nothing in the law depends on
-the poly corner beyond the string drop and that small current. The generator has no loop and no
-self-bias, and aux_en low still pulls vba to vss (below 0.4 uV at every
-corner in bias_block).
+the poly corner beyond the string drop and that small current. The generator
+has no loop and no self-bias, and aux_en low still pulls vba to vss (below
+0.4 uV at every corner in bias_block).
 
 | Corner | vba at 000 (V) | vba at 100 (V) | vba at 111 (V) | Step (mV) |
 |---|---|---|---|---|
@@ -144,7 +144,8 @@ A law that meets the goal needs a term whose fast-to-slow spread changes sign
 between cold and hot, or a quad side and fold node that behave alike at every
 corner. The second is the better route: once the cascode margin holds at
 ss_hot and the quad's IM3 is small against the stage's, the mixer's optimum
-should follow the stage's, and this law leaves 2.5 steps there.
+should follow the stage's. Even then this law leaves 2.5 steps at ss_hot and
+2.3 at ff_hot against the stage's optimum.
 
 ## Runs
 
