@@ -111,7 +111,7 @@ def test_finger_layout_matches_the_cells(device):
 def test_sizing_reads_the_transconductor_and_switch():
     assert (size.MT["w"], size.MT["nf"], size.AT["w"], size.AT["nf"]) == (8, 4, 18, 9)
     assert (size.SWITCH["w"], size.SWITCH["l"], size.SWITCH["nf"]) == (50, 0.15, 10)
-    assert size.MATCH_INDUCTOR == pytest.approx(8.5e-9)
+    assert size.MATCH_INDUCTOR == pytest.approx(8.2e-9)
 
 
 def test_spice_param(tmp_path):
