@@ -108,9 +108,10 @@ curve-iip3 curve-gain curve-s11: curve-%: layout
 # IIP3 of the whole mixer for shift codes 000 to 111 at each corner of the locked
 # list, outside CI (about two CPU hours), into doc/data/code_scan.csv and its
 # summary code_scan.md; SCAN_CORNERS=ff_cold runs that corner alone
+SCAN_JOBS ?= 2
 SCAN_CORNERS ?=
 code-scan: layout
-	python3 -m hodmix.code_scan run $(addprefix --corner ,$(SCAN_CORNERS)) --jobs 2 --out build/code_scan
+	python3 -m hodmix.code_scan run $(addprefix --corner ,$(SCAN_CORNERS)) --jobs $(SCAN_JOBS) --out build/code_scan
 
 # copy of a whole signoff run's table for the datasheet, with its commit, date and command
 RUN ?= build/signoff/hodmix
