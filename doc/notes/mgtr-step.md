@@ -113,16 +113,97 @@ fell to 0.9 dB; without the bleed sinks and at 1.5 mA it read +7.55 against
 against +5.1 dBm. Series resistance of 300 and 1000 ohm in the AT gate
 coupling made the IIP3 worse (+4.3 and +3.7 dBm).
 
-## Analysis
+## Why attempts 1 to 6 fell short
 
 The whole mixer's IM3 is the sum of the stage's and the quad side's, added
 nearly in phase (a phasor fit of the vba scan above puts the quad side in
-situ at +5.7 to +7 dBm). With the MT alone at +6.7 dBm and the stage at its
-in-situ best near +16 dBm, a 6 dB step needs the quad side at about +15 dBm
-in situ. The quad's IM3 follows (i_RF / I_sw) squared, so that needs close to
-2 mA a side at today's RF current. Attempt 5 shows that 1.5 mA already costs
-1.2 mW over the limit and that the devices needed to carry it bring back
-capacitance on the fold node, which is what the switches' IM3 depends on.
-Less RF current a switch at the same gain needs a larger load, which the
-IF common mode and the 1.62 V supply do not allow. The row therefore stays
-pending with its best figure of 2.35 dB.
+situ at +5.7 to +7 dBm). The six attempts moved the quad side or the AT alone
+and kept the transconductor, so the ratio of the two IM3 sources hardly
+changed. The quad's IM3 current follows i_RF^3 / I_sw^2, while the MT's follows
+its width times the gate voltage cubed, so at a fixed switch current the ratio
+of the quad's IM3 to the stage's falls as the square of the transconductor's
+size, wherever the gain is given back. That is the route of attempts 7 to 9.
+
+## Attempts 7 to 9: a smaller transconductor
+
+Each row is the mgtr bench at tt on the schematic (`signoff sim`), AT biased
+against AT gates at vss, code 100 unless named. Scratch copies of the cells
+were used for every point that is not kept.
+
+| Attempt | Change | AT on (dBm) | AT off (dBm) | Step (dB) | Gain (dB) |
+|---|---|---|---|---|---|
+| 7 | MT 8/0.15 and AT 18/0.15 (0.4 times), fold source 280/0.5, cascode 120 um, I_sw 1.29 mA, bleed 140/1, R_L 600 ohm, gain back at the gate with R_t 450 ohm and Lm 8.6 nH | +6.84 | +0.83 | 6.01 | 5.67 |
+| 8 | attempt 7 with the fold sources at half density (560/0.5) and a wider vbc diode, for the crossover headroom | +6.99 | +0.83 | 6.16 | 5.50 |
+| 9 | attempt 8 with 50 um switches, stage 2 of the LO buffer a third stronger (11.2/34.4), R_t 650 ohm | +7.15 | +0.02 | 7.13 | 6.33 |
+
+Attempt 7 also read a fold cascode margin of only 0.113 V at tt, which
+attempt 8 brought to 0.213 V. More switch current on attempt 7 (31 fingers of
+fold source) gave 4.06 dB, because the cascode then sat 0.07 V from its edge.
+
+Around attempt 8 the scans below were run, each over codes 001 to 110.
+
+| Scan | Best AT on (dBm), low / high IM3 side | Best step (dB) |
+|---|---|---|
+| AT of 6, 7, 8, 10, 12 fingers | +6.71 to +7.17 / +8.0 to +9.0 | 5.90 to 6.35 |
+| switch current 1.42 and 1.55 mA | +7.04, +7.03 / +8.84, +9.40 | 6.24, 6.28 |
+| bleed sinks of 12 and 10 fingers | +7.02, +6.46 / +7.12, +6.06 | 5.62, 4.09 |
+| bleed sinks ideal, AT 7 fingers | +7.09 / +6.94 | 5.17 |
+| R_L ideal | +7.02 / +8.98 | 6.33 |
+| vbn, vbc, vbl and vba decoupling 4 to 9 times larger | within 0.05 dB of attempt 8 | |
+
+More switch current lifted only the high IM3 side, and the low side stayed
+near +7.0 dBm whatever the AT size or the switch current. With ideal bleed
+sinks both sides met near +7 dBm and the AT-off level rose from +0.83 to
++1.78 dBm. So the bleed sinks' output conductance adds IM3 in phase with the
+MT's (the AT cancels it along with the MT's) and brings the difference
+between the two IM3 sides. `make split` keeps this run as split_bleed, on the
+kept circuit.
+
+The LO drive was the other lever. The passive LO port first came with a
+stage 1 half as wide, which cut attempt 8's step to 5.04 dB on the 50 um
+switches; stage 1 back at 6/18 gave 6.07 dB and stage 2 a third stronger
+7.04 dB, while stage 2 two thirds stronger gave 6.68 dB. The crossover is
+then shorter and the quad's own IM3 smaller.
+
+Attempt 9 is kept. The step then moved as follows, one change at a time.
+
+| Change | Step (dB) | Kept |
+|---|---|---|
+| MT replica of 2 fingers (power) | 7.13 | yes |
+| shunt MIM sized against the extracted gate node (13 um, Lm 8.2 nH) | 6.97 | yes |
+| wire and plate capacitance of the extraction on the schematic core (`make wires`) | 7.79 | yes |
+| LO buffer held within 1.99 V (lower resistors, stage 2 11.8/36) | 7.78 | yes |
+| vbl 60 mV lower (vbl divider 105 um), for the cascode margin | 6.44 | no |
+| cascode 140 or 160 um, for the cascode margin | 6.35, 6.32 | no |
+
+Without the wire loads the step moved by up to 0.7 dB with the solver
+settings. With them the kept circuit reads 7.78 dB at the bench's settings,
+7.80 dB at a tenth of reltol and half the step, and 7.80 dB at a hundredth
+of reltol and a quarter of the step (scratch copies of the mgtr deck, tt), so
+the figure has converged.
+
+## The in-phase budget at the kept point
+
+`make split` at tt, schematic, on the kept circuit:
+
+| Run | AT on (dBm) | AT off (dBm) |
+|---|---|---|
+| hodmix_gm alone, drains held at 0.8 V (split_gm) | +3.69 | +1.27 |
+| quad and IF side with a linear transconductor of 2.8 mS (split_quad) | +5.62 | +5.62 |
+| mgtr runs with ideal bleed sinks, codes 011 to 110 (split_bleed) | +3.21 to +6.42 | +0.99 |
+| whole mixer (mgtr, before the wire loads) | +6.94 | -0.03 |
+
+The MT-alone stage (+1.27 dBm) and the quad side (+5.62 dBm) added in phase
+predict -0.10 dBm with the AT off, against -0.03 dBm measured. With the AT on
+the whole mixer (+6.94 dBm) beats the quad side alone, so the AT cancels
+part of the quad and IF side's IM3 as well as the MT's, and the best code
+depends on how large that side's IM3 is at each corner (at-bias-law.md). The
+RF share reaching the switches is 87 % (split_share).
+
+Each further dB of step trades against a row that binds. A lower switch-gate
+bias or a wider cascode buys fold cascode margin and costs 0.7 to 0.8 dB of
+step. A stronger LO stage 2 costs power, and past a third more drive it
+gave less step, not more. A larger R_L is held by the IF pole (103 MHz at
+ss_hot against 100 MHz). A smaller transconductor with the gain taken back at
+the gate costs a dB of IIP3 at every corner for each dB of step-up, and
+ff_cold and ss_hot are the lowest.
