@@ -400,3 +400,198 @@ state; vbl stays within 0.307 to 0.441 V over process and the res corners at
 1.8 V and 27 C; the neutralisation costs 0.11 mW and leaves the duty cycle
 within 0.25 % of 50 %; and the switch gate's V_GB of 3.14 V meets no junction,
 because the gate node is a MIM plate and a poly resistor.
+
+Review of the gain partition
+----------------------------
+
+The drawn core met every row but the MGTR step (2.35 dB). A review of the
+gain partition worked the budget by hand and on scratch copies of the mgtr
+bench, and its findings 11 to 18 set the redesign: a transconductor of 0.4
+times the first, the gain given back at the IF and then at the gate, a named
+AT bias law, a passive LO port, the stage-2 overshoot, and power margin for
+the reference current. Figures below are ``signoff sim`` runs on the circuit
+of this checkout; the whole-mixer rows use the extracted hodmix_core with the
+schematics of the other blocks, and the mgtr bench the schematic core with
+the extraction's wire and plate capacitance (``make wires``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by, and result
+   * - 11
+     - Six attempts held the transconductor fixed, so the ratio of the
+       quad's IM3 to the stage's, which sets the step, stayed put and the
+       step stayed near 2.4 dB.
+     - high
+     - MT 8/0.15 and AT 18/0.15 (0.4 times) at the same densities, switch
+       current 1.29 mA at tt from the MT current freed, fold sources at half
+       density for the crossover headroom, a third more LO stage-2 drive
+       (doc/notes/mgtr-step.md, attempts 7 to 9).
+     - Row mgtr_iip3_gain, met: see the recorded run in the README.
+       ``make split`` holds the split runs of the kept point.
+   * - 12
+     - Gain given back at the gate lowers every absolute IIP3 by the same
+       step-up, so ff_cold could fall under -2 dBm.
+     - high
+     - R_L raised to 600 ohm, the most that holds the IF pole above 100 MHz
+       at ss_hot (row if_pole), then R_t 650 ohm at the gate, only as far as
+       the gain at ff_cold needs.
+     - Rows conversion_gain and iip3 at every corner, and if_pole (103 MHz
+       at ss_hot), met.
+   * - 13
+     - A 300 to 450 ohm termination with a Q 10 inductor is sensitive to the
+       corners, and the AT bias resistor no longer isolates the AT gate.
+     - medium
+     - Lm 8.2 nH, shunt MIM sized against the extracted gate node (it holds
+       about 0.4 pF of plate and wiring capacitance), AT bias resistor
+       3.2 kohm.
+     - Row s11 at every corner, met.
+   * - 14
+     - The AT density that cancels g_m'' moves with process, and a pure AT
+       replica leaves the fast corners off their optimum.
+     - high
+     - vba is the mean of the AT replica and a long-channel replica on one
+       shift string, the law with the smallest worst error in the
+       ``make size`` table (doc/notes/at-bias-law.md). The whole mixer's
+       optimum moves further than any replica law found: code 100 is the
+       best code at tt and four codes off at ss_cold, ff_cold and ff_hot.
+     - ``make code-scan`` (doc/data/code_scan.md); listed in
+       signoff/pending. Row iip3 holds at code 100 at every corner.
+   * - 15
+     - The step read on the extracted core is higher than on the schematic,
+       so a redraw could hide a schematic miss.
+     - medium
+     - The step row stays on the schematic core, now with the wire and plate
+       capacitance of its extraction, which the specification asks of a
+       schematic.
+     - Row mgtr_iip3_gain on the schematic core.
+   * - 16
+     - The cross-coupled neutralisation MIMs gave the LO pins a negative
+       real part, so the port could oscillate from a source above 50 ohm.
+     - medium
+     - No capacitor on the pins. Resistors across the complementary nodes
+       and small stage-2 neutralisation MIMs hold the buffer within its
+       rails (doc/notes/lo-port.md).
+     - New bench lo_port and row lo_input_passive at every corner, met.
+   * - 17
+     - The stage-2 LO outputs overshot to 2.016 V (steady) and 2.055 V
+       (start) at ff_cold, 1.98 V.
+     - medium
+     - 5.1 and 3.6 kohm across the complementary pairs, stage 2 11.8/36
+       (doc/notes/device-voltages.md).
+     - ``make stress`` at ff_cold, 1.98 V, -40 C on the schematic: largest
+       V_GS 1.9805 V, V_GD 1.9812 V, V_DS 1.9800 V, start included.
+   * - 18
+     - Power was 11.64 mW, so a reference current 4.7 % high broke the
+       12 mW limit.
+     - medium
+     - The smaller transconductor and MT replica free core current; the
+       stronger LO buffer takes part of it back.
+     - mix at tt with ``--at ibias_scale=1.05`` on the extracted core,
+       recorded in the README.
+   * - 19
+     - The mix bench named a net of the extraction
+       (``xdut.xcore.xfold_src_p``) for its copy cascode, so
+       ``signoff sim --schematic ... mix`` stopped at a singular operating
+       point.
+     - low
+     - The fold source drains are ports of hodmix_fold and hodmix_core
+       (src_p, src_n), with the same labels in the layout, and the quad's
+       gate nodes likewise (gate_p, gate_n), so every whole-mixer bench
+       names only ports and runs on both views.
+     - ``signoff sim --schematic signoff/hodmix.toml mix --corner tt`` and
+       the same bench on the extracted core both run; LVS of hodmix_core
+       passes with the new ports.
+
+Review of the redesigned core
+-----------------------------
+
+Before the redraw, a reviewer who had not made the new plan was given it and
+the specification, with the task of breaking it with concrete cases on
+scratch copies. Its runs were on the schematic core unless named; the
+figures in the right-hand column are from later runs of this checkout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by, and result
+   * - T1
+     - The fold cascode margin is short at ss_cold (0.136 V) and ff_hot
+       (0.149 V) on the schematic, because the level where the LO gates
+       cross drifts from 56.5 % to 45.6 % of the supply over process. A
+       wider stage-2 nfet centres it but costs 0.65 dB of MGTR step.
+     - high
+     - The crossing was left where it is; the step has the smaller margin.
+       The margin is read on the extracted core, whose gate nodes carry the
+       drawn capacitance.
+     - Row fold_cascode_margin: see signoff/pending for the corners still
+       short and the attempts.
+   * - T2
+     - Over eight mismatch seeds the step has a sigma of 0.89 dB, and two
+       seeds fall under 6 dB.
+     - medium
+     - None in the circuit. The row is nominal, as the specification gives
+       it; the seeds' spread is a datasheet figure, not a limit.
+     - mgtr bench with eight seeds, outside CI (doc/notes/mgtr-step.md).
+   * - T3
+     - The mgtr bench runs the schematic core, which lacks the wiring and
+       plate capacitance of the drawing, so its step reads the wrong
+       circuit.
+     - high
+     - ``make wires`` writes benches/core_wires.spice from the extraction
+       (hodmix/wire_loads.py), and the schematic benches include it.
+     - tests/test_wire_loads.py; row mgtr_iip3_gain on the schematic with
+       wire loads.
+   * - T4
+     - No replica law found holds code 100 within one step of the whole
+       mixer's optimum at every corner: the optimum vba moves from 0.512 to
+       0.709 V.
+     - high
+     - The blended law (AT replica and a long-channel replica) is kept as
+       the best of those tried (doc/notes/at-bias-law.md).
+     - ``make code-scan`` (doc/data/code_scan.md); the goal stands in
+       signoff/pending with the figures.
+   * - T5
+     - The LO buffer overstressed the stage-2 devices at ff_hot and 1.98 V.
+     - medium
+     - 5.1 and 3.6 kohm across the complementary pairs, stage 2 11.8/36.
+     - ``make stress`` at ff_cold, -40 C, 1.98 V: largest V_GD 1.9812 V.
+   * - T6
+     - Conversion gain has little margin at the crossings: ff at 1.62 V and
+       -40 C 3.75 dB, ss with res and cap low 3.81 dB, against the 3 dB
+       limit.
+     - low
+     - None; these points are outside the locked corners and above the
+       limit.
+     - ``make crossings`` (doc/crossings.md).
+   * - T7
+     - The README and the datasheet's conditions named the old match
+       (3.3 nH) and the old sizes.
+     - low
+     - Both refreshed from the cells of this checkout. The shared
+       architecture still names the old match; it is read-only here.
+     - README, hodmix/datasheet.py.
+   * - T8
+     - The 10 kohm resistors across the buffer's complementary pairs burn
+       0.49 mW, not the 0.2 mW assumed, and the buffer now takes 4.2 mW
+       against a 3.5 mW budget.
+     - low
+     - Accepted: the whole mixer stays within 12 mW with 5 % more bench
+       current, which the power row and its ibias_scale run show.
+     - Row power; mix at tt with ``--at ibias_scale=1.05``.
+
+The reviewer also worked cases that held: power 10.58 mW with 5 % more
+reference current on the schematic; IIP3 +2.59 to +7.15 dBm over the five
+corners; a switch-current sigma of 25.8 uA over the seeds; S11 -14.4 to
+-24.3 dB; the IF pole at 114 MHz or more with the LO running; the LO port
+passive up to 30 GHz; and the bias starting from zero at every corner.
