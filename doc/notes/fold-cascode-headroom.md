@@ -125,3 +125,46 @@ power) are met with little room, so the row stays pending at ss_hot.
 Two crossings outside the corner list (doc/crossings.md) behave alike: ff
 transistors at 1.62 V and 125 C read -0.055 V, and ss transistors with res and
 cap low at 1.62 V and -40 C read 0.147 V.
+
+## The redesigned core
+
+With the 0.4x transconductor, 560/0.5 fold sources, 120 um cascodes,
+600 ohm loads and 0.71 mA bleed sinks (mgtr-step.md, attempts 7 to 9), the
+mix bench on the extracted core at code 100 read, before the change below:
+
+| Corner | Fold mean (V) | Margin (V) | Gain (dB) | Power (mW) |
+|---|---|---|---|---|
+| tt | 0.918 | 0.217 | 6.09 | 11.27 |
+| ss_cold | 0.931 | 0.146 | 6.40 | 7.71 |
+| ss_hot | 0.960 | -0.110 | 5.33 | 11.44 |
+| ff_cold | | 0.530 | 4.48 | 11.78 |
+| ff_hot | 0.932 | 0.165 | 5.30 | 16.25 |
+
+(`signoff run signoff/hodmix.toml` at commit 692005e on a clean clone, mix
+bench.) ss_cold had fallen under the row by 4 mV and ss_hot stayed out of
+reach. Three attempts, each the mix bench on the extracted core
+(`signoff sim ... mix --corner CORNER --samples 0`) on a scratch copy:
+
+| Attempt | ss_cold margin (V) | ss_hot margin (V) | Gain ss_cold (dB) | Other |
+|---|---|---|---|---|
+| IF common mode lower: bleed sinks 160/1 (16 fingers) | 0.150 | -0.101 | 5.98 | |
+| IF common mode lower: bleed sinks 180/1 (18 fingers) | 0.153 | -0.094 | 4.95 | |
+| vbl lower: R_top 103 um | 0.148 | -0.108 | 6.39 | step 7.75 dB |
+| vbl lower: R_top 106 um | 0.152 | -0.103 | 6.38 | step 7.70 dB, ff_hot 0.175 V |
+| vbl lower: R_top 110 um (kept) | 0.159 | -0.096 | 6.36 | step 7.63 dB, ff_hot 0.185 V, tt 0.234 V |
+
+The IF common mode is a weak lever here: two more bleed fingers lower the
+fold node by only 4 mV at ss_cold, because the on switch is in saturation
+there and the fold node follows vbl plus the switch's V_SG, not the IF
+node, while the bleed sinks' V_DS falls and the gain with it (5.0 dB at 18
+fingers). At ss_hot the switch is in triode and the fold node does rest on
+the IF common mode, but 18 fingers still leave -0.094 V. R_top of 110 um
+lowers vbl to 0.34 V at tt and 0.18 to 0.53 V over the corners
+(bias_block bench), costs 0.15 dB of MGTR step (mgtr bench, schematic, tt)
+and 0.06 dB of IIP3 at ss_hot, and gives +2.69 dBm at ff_cold and +0.44 dBm
+at ss_hot (iip3 bench, extracted core). `make stress` at ff_cold, -40 C and
+1.98 V still reads at most 1.9811 V.
+
+ss_hot stays out of reach for the reason above: 1.62 V leaves no room for
+two saturated pfets and 0.15 V of margin over a fold node that rests on the
+IF common mode. The row stays pending at ss_hot with these attempts.

@@ -76,11 +76,19 @@ The buffer testbench (`benches/lobuf_tb.sp`, lobuf_block, schematic, the
 
 | Corner | Power, mW | Switch-gate edge, ps | Duty of lo_p, % | Gate swing, V pp | lo_p swing, % of vdd |
 |---|---|---|---|---|---|
-| tt | 3.11 | 60.1 | 49.6 | 1.57 | 94.9 |
-| ss_cold | 2.17 | 78.8 | 51.5 | 1.42 | 93.2 |
-| ss_hot | 2.35 | 86.7 | 47.8 | 1.40 | 92.3 |
-| ff_cold | 4.06 | 46.6 | 50.4 | 1.74 | 96.1 |
-| ff_hot | 4.24 | 60.0 | 49.3 | 1.70 | 95.8 |
+| tt | 4.20 | 52.0 | 49.9 | 1.57 | 94.8 |
+| ss_cold | 2.95 | 70.0 | 52.0 | 1.42 | 93.3 |
+| ss_hot | 3.13 | 76.7 | 48.9 | 1.40 | 93.1 |
+| ff_cold | 5.57 | 39.0 | 50.1 | 1.73 | 96.4 |
+| ff_hot | 5.72 | 49.4 | 49.0 | 1.70 | 95.8 |
+
+These are runs of the buffer as it is now, with stage 2 at 11.8/36 and
+5.1 and 3.6 kohm across the complementary pairs
+(`signoff sim signoff/hodmix.toml lobuf_block --corner CORNER --samples 0`).
+The stronger stages buy MGTR step (mgtr-step.md) and cost about 1.1 mW at
+tt against the first buffer of the passive port (stage-1 nfet 3 um, stage 2
+8.4/25.8, 10 kohm across the pairs), which took 3.11 mW at tt in the same
+testbench.
 
 The earlier buffer took 3.44 mW at tt in the testbench as it was then, with
 the 70 um switches as load. The crossings of lo_p and lo_n stay within 0.4 ps of the midpoint

@@ -175,6 +175,7 @@ Attempt 9 is kept. The step then moved as follows, one change at a time.
 | LO buffer held within 1.99 V (lower resistors, stage 2 11.8/36) | 7.78 | yes |
 | vbl 60 mV lower (vbl divider 105 um), for the cascode margin | 6.44 | no |
 | cascode 140 or 160 um, for the cascode margin | 6.35, 6.32 | no |
+| vbl 27 mV lower at tt (R_top of the vbl generator 110 um long), for the cascode margin at ss_cold | 7.63 | yes |
 
 Without the wire loads the step moved by up to 0.7 dB with the solver
 settings. With them the kept circuit reads 7.78 dB at the bench's settings,
