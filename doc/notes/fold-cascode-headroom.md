@@ -137,7 +137,7 @@ mix bench on the extracted core at code 100 read, before the change below:
 | tt | 0.918 | 0.217 | 6.09 | 11.27 |
 | ss_cold | 0.931 | 0.146 | 6.40 | 7.71 |
 | ss_hot | 0.960 | -0.110 | 5.33 | 11.44 |
-| ff_cold | | 0.530 | 4.48 | 11.78 |
+| ff_cold | 0.896 | 0.530 | 4.48 | 11.78 |
 | ff_hot | 0.932 | 0.165 | 5.30 | 16.25 |
 
 (`signoff run signoff/hodmix.toml` at commit 692005e on a clean clone, mix
