@@ -118,7 +118,7 @@ xaux_clamp vba aux_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 * under R_top with a PTAT sink of ratio 3. The PTAT drop on R_top cancels the
 * replica's fall of V_SG with temperature, so the fold node stays near 0.9 V.
 * R_top and R_load set vbl to 0.34 V at tt and 0.18 to 0.53 V over the corners.
-* R_top 110 um long: 25 mV lower vbl than at 102 um brings the fold cascode margin
+* R_top 110 um long: vbl 27 mV lower at tt than at 102 um brings the fold cascode margin
 * at ss_cold from 0.146 to 0.159 V for 0.15 dB of MGTR step.
 xlo_top vdd lo_src vss sky130_fd_pr__res_high_po w=5.73 l=110
 xlo_sink lo_src ibias vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=6
