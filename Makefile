@@ -68,9 +68,9 @@ model:
 	mkdir -p build
 	openvaf model/hodmix.va -o build/hodmix.osdi
 
-# model power sweeps at tt and at ff_cold, the corner of lowest IIP3 in the
+# model power sweeps at tt and at ss_hot, the corner of lowest IIP3 in the
 # recorded signoff run, from a fresh fit at each
-SWEEP_CORNERS := tt ff_cold
+SWEEP_CORNERS := tt ss_hot
 sweep: layout model
 	for corner in $(SWEEP_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model_$$corner || exit 1; \

@@ -12,7 +12,11 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from hodmix.model import FitError, match_inductance
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+# the model's power sweeps (make sweep): typical and the corner of lowest IIP3
+SWEEP_CORNERS = ("tt", "ss_hot")
 DRAWN = ("hodmix", "hodmix_core")
 STATUS = re.compile(r"^(met|missed|not measured|measured)(?: on the [\w ]+?)?( \(stretch\))?$")
 LIMIT = re.compile(r"^(at least|at most) (\S+)$")
@@ -345,7 +349,7 @@ def read_model_sweep(data):
     """The Verilog-A model's power sweeps and their IIP3 and P1dB; none of it may be missing."""
     what = "the Verilog-A model's power sweep has not been written yet, and the datasheet needs it"
     sweeps = {}
-    for corner in ("tt", "ff_cold"):
+    for corner in SWEEP_CORNERS:
         path = Path(data) / f"sweep_{corner}.csv"
         comment, rows = read_curve(path, ["pin_dbm", "fund_dbv", "im3_low_dbv", "im3_high_dbv", "single_dbv"], what)
         levels = [row["pin_dbm"] for row in rows]
@@ -360,7 +364,7 @@ def read_model_sweep(data):
         figures = {corner: {key: float(summary[corner][key]) for key in ("iip3_dbm", "p1db_dbm")}
                    for corner in sweeps}
     except (ValueError, KeyError, TypeError) as error:
-        raise DatasheetError(f"{path}: needs iip3_dbm and p1db_dbm for tt and ff_cold ({error!r})") from None
+        raise DatasheetError(f"{path}: needs iip3_dbm and p1db_dbm for {' and '.join(SWEEP_CORNERS)} ({error!r})") from None
     if not all(math.isfinite(value) for corner in figures.values() for value in corner.values()):
         raise DatasheetError(f"{path}: a figure is not finite")
     return sweeps, figures
@@ -506,10 +510,10 @@ def code_words(active, grounded, limit):
     span = abs(active[-1]["vba_mv"] - active[0]["vba_mv"])
     shows = "shows such a peak" if best["code"] not in ends else "shows one side of such a peak"
     if step < 7:
-        contrast = (f"Our step against grounded auxiliary gates, {step:.2f} dB, is well short of the thesis's. "
+        contrast = (f"Our step against grounded auxiliary gates, {step:.2f} dB, is short of the thesis's. "
                     f"The note on the MGTR step (doc/notes/mgtr-step.md) gives the reason: the IM3 of the quad and "
-                    f"IF side sits only about 2 dB above that of the main transistor alone, so the whole mixer shows "
-                    f"little of the stage's own step.")
+                    f"IF side adds in phase to that of the transconductor, and the auxiliary transistors cancel only "
+                    f"part of it, so the whole mixer shows less than the stage's own step.")
     else:
         contrast = f"Our step against grounded auxiliary gates, {step:.2f} dB, is as large as the thesis's."
     if best["code"] in ends:
@@ -557,7 +561,41 @@ def margin_words(rows, row):
             f"supplies and temperatures, so signoff does not judge them.")
 
 
-def conditions():
+def fixture_inductance(root):
+    """Series Lm of the benches' RF fixture, in nH."""
+    try:
+        return match_inductance(str(Path(root) / "benches" / "fixture_rf.spice")) * 1e9
+    except FitError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def model_against_transistors(figures, row):
+    """The model's IIP3 at each sweep corner against the transistors' in the recorded run."""
+    values = dict(row.values)
+    words = []
+    for corner, figure in figures.items():
+        if corner == "tt" or corner not in values:
+            continue
+        difference = figure["iip3_dbm"] - values[corner]
+        words.append(f"At {corner}, where the model was fitted afresh, it reads {abs(difference):.2f} dB "
+                     f"{'higher' if difference > 0 else 'lower'} than the transistors' "
+                     f"{values[corner]:+.2f} dBm of the recorded run.")
+    return " ".join(words)
+
+
+def lo_port_words(row):
+    """The LO pins' input real part, from the recorded lo_input_passive row."""
+    if row.worst is None:
+        raise DatasheetError("the recorded run has no figure for lo_input_passive")
+    passive = row.worst > 0
+    return (f"The real part of the input impedance at lop and lon from 2.3 to 2.6 GHz is at least "
+            f"{row.worst:.0f} ohm ({row.where}, row lo_input_passive, the worse of small signal at the inverters' "
+            f"switching point and the LO fundamental with the LO running), so "
+            + ("a passive LO source of any impedance cannot make the port oscillate." if passive else
+               "the port can oscillate from a passive source, and its impedance must be kept low."))
+
+
+def conditions(lm_nh):
     return "\n".join([
         "| Condition | Value | Note |",
         "|---|---|---|",
@@ -566,7 +604,8 @@ def conditions():
         "| Reference ibias | 20 uA at 27 C, proportional to absolute temperature, sunk by the IP | see below |",
         "| LO drive | complementary rail-to-rail square wave on lop and lon, 2.40 to 2.48 GHz, from 50 ohm or less "
         "on each pin, 40 ps edges | see below |",
-        "| RF drive | 50 ohm on each of rfp and rfn through a series 3.3 nH inductor of Q 10 | the match is outside the IP |",
+        f"| RF drive | 50 ohm on each of rfp and rfn through a series {lm_nh:.1f} nH inductor of Q 10 | the match is "
+        f"outside the IP |",
         "| Shift code shift2, shift1, shift0 | 100 | static; each step moves vba by about 10 mV |",
         "| aux_en | high | low holds the auxiliary gates at vss |",
         "| IF load | 2 pF from each of ifp and ifn to vss | the next stage |",
@@ -604,22 +643,21 @@ def render(run, rows, curves, model, layout, figure_names, paths):
         "",
         "The figures below hold under these conditions, which every testbench applies.",
         "",
-        conditions(),
+        conditions(paths["lm_nh"]),
         "",
-        "The reference current must be accurate on the high side. With ibias 10 % high, the fold cascode margin at "
-        "ff_hot falls from 0.174 V to 0.123 V, so its 0.15 V row fails from about +4.7 %. At tt the power rises by "
-        "0.077 mW per % of ibias and passes its 12 mW limit from about +4.7 % as well. These sensitivities come "
-        "from the design review's mix runs at 1.0 and 1.1 times ibias (doc/design_review.rst, section \"Review of "
-        "the changed bias and LO plan\", row R2). The effect "
-        "of a low reference on the rows was not run.",
+        "The reference current must be accurate. The mix bench on the extracted core at 0.95, 1 and 1.05 times "
+        "ibias (`signoff sim signoff/hodmix.toml mix --at ibias_scale=...`, commit e0c1660) gives a power at tt of "
+        "10.93, 11.27 and 11.61 mW, within the 12 mW limit at +5 %, and a fold cascode margin at ss_cold of 0.177, "
+        "0.159 and 0.141 V and at ff_hot of 0.209, 0.185 and 0.162 V. The margin's 0.15 V row therefore holds at "
+        "ss_cold only up to about +2.5 % of ibias. Conversion gain moves by about 0.04 dB per % of ibias. Other "
+        "rows were not run off the nominal reference.",
         "",
-        "The 1.98 V rating of the LO buffer holds for the drive above, with no skew between lop and lon. With lon "
-        "10 ps late at ff_cold a stage-1 output reaches 2.013 V, and both switch gates stay above vbl for about "
-        "21 ps per crossing. With a 300 ohm source the stage-1 gate reaches 2.001 V and the pin 2.029 V (row R5). "
-        "Skews between 0 and 10 ps and sources between 50 and 300 ohm were not run. The lop pin shows a negative "
-        "real input impedance at 2.44 GHz (-52 to -240 ohm at ff_cold, -122 to -350 ohm at tt), which a 50 ohm "
-        "source keeps stable with a reflection of 1.001 to 1.010, so the LO source must be 50 ohm or less (row R6). "
-        "Stability with a divider of higher output impedance was not run.",
+        "The 1.98 V rating of the LO buffer holds for the drive above: `make stress` at ff_cold, -40 C and 1.98 V "
+        "on the schematic gives at most 1.9812 V across any pair of MOS terminals, the LO start included "
+        "(doc/notes/device-voltages.md). Skew between lop and lon and sources above 50 ohm were run only on an "
+        "earlier buffer (doc/design_review.rst, section \"Review of the changed bias and LO plan\", row R5) and "
+        "not on this one. "
+        + lo_port_words(by_name["lo_input_passive"]),
         "",
         "## Performance",
         "",
@@ -682,14 +720,14 @@ def render(run, rows, curves, model, layout, figure_names, paths):
         "",
         "### Model power sweep",
         "",
-        f"![Model power sweep at tt and ff_cold]({names['model_sweep']})",
+        f"![Model power sweep at {' and '.join(SWEEP_CORNERS)}]({names['model_sweep']})",
         "",
         "These are model figures. They come from the Verilog-A model (polynomial transconductor, tanh LO "
         "commutation), not from transistors. The dotted lines are slopes of one and three through the extrapolated "
         "IIP3, and the dashed line marks the 1 dB compression point of a single tone. The model is a cubic, so "
         "its curves above the compression point say nothing of the transistors. Its agreement with the "
-        "transistors is held at tt only, and at ff_cold the model reads higher than the transistors "
-        "(doc/notes/model-fit.md). "
+        "transistors is held at tt only (doc/notes/model-fit.md). "
+        + model_against_transistors(model_figures, by_name["iip3"]) + " "
         + " ".join(f"At {corner} the model gives an IIP3 of {values['iip3_dbm']:+.2f} dBm and a P1dB of "
                    f"{values['p1db_dbm']:+.2f} dBm." for corner, values in model_figures.items())
         + " " + " ".join(f"The {corner} sweep is {paths['data']}/sweep_{corner}.csv"
@@ -720,7 +758,7 @@ def generate(paths):
               "s11": read_s11(data / "s11_sweep.csv")}
     model = read_model_sweep(data)
     layout = check_layout_picture(paths["layout"], paths["layout_script"])
-    paths = dict(paths, ports=ports_table(paths["readme"]))
+    paths = dict(paths, ports=ports_table(paths["readme"]), lm_nh=fixture_inductance(paths["root"]))
 
     out = Path(paths["out"])
     folder = out.parent / "datasheet"
@@ -743,7 +781,8 @@ def generate(paths):
                           folder / "gain_temperature.png", label(curves["gain"][0]))
     plot_s11(pyplot, curves["s11"][1], by_name["s11"].maximum, folder / "s11_sweep.png", label(curves["s11"][0]))
     plot_model_sweep(pyplot, *model, folder / "model_sweep.png",
-                     f"Verilog-A model, not transistors; {paths['data']}/sweep_tt.csv and sweep_ff_cold.csv")
+                     f"Verilog-A model, not transistors; "
+                     + " and ".join(f"{paths['data']}/sweep_{corner}.csv" for corner in SWEEP_CORNERS))
     out.write_text(render(run, rows, curves, model, layout, names, paths))
     return out
 

@@ -147,8 +147,8 @@ def static_two_tone_deck(header, netlist, gate_on, gate_off):
             "wrdata static.txt vin iout icommon v(vbm) v(vba)\n.endc\n.end\n")
 
 
-def match_resistance(path=None):
-    """Series loss of the bench's Lm (Q 10 at 2.44 GHz), from the value in benches/fixture_rf.spice."""
+def match_inductance(path=None):
+    """The bench's series Lm in henry, from the value in benches/fixture_rf.spice."""
     path = path or os.path.join(ROOT, "benches", "fixture_rf.spice")
     try:
         text = open(path).read()
@@ -157,8 +157,12 @@ def match_resistance(path=None):
     found = re.search(r"^\.param\s+lm=([0-9.eE+-]+)(n?)\b", text, re.M)
     if not found:
         raise FitError(f"no .param lm in {path}")
-    inductance = float(found.group(1)) * (1e-9 if found.group(2) else 1.0)
-    return 2 * math.pi * F_LO * inductance / 10
+    return float(found.group(1)) * (1e-9 if found.group(2) else 1.0)
+
+
+def match_resistance(path=None):
+    """Series loss of the bench's Lm (Q 10 at 2.44 GHz)."""
+    return 2 * math.pi * F_LO * match_inductance(path) / 10
 
 
 def small_signal_deck(header, netlist, gate_middle, differences):

@@ -126,7 +126,7 @@ def test_table_of_another_run(tmp_path):
 def test_missing_model_sweep(tmp_path):
     shutil.copy(CASES / "sweep_tt.csv", tmp_path)
     shutil.copy(CASES / "sweep_summary.json", tmp_path)
-    with pytest.raises(DatasheetError, match="sweep_ff_cold.csv: missing; the Verilog-A model's power sweep"):
+    with pytest.raises(DatasheetError, match="sweep_ss_hot.csv: missing; the Verilog-A model's power sweep"):
         read_model_sweep(tmp_path)
 
 

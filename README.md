@@ -14,24 +14,24 @@ the whole-mixer benches simulate its extraction. Load, bias and LO buffer are
 schematics.
 
 ```
-            testbench                               hodmix
- 50 ohm - Lm (Q 10) -> rfp -+
- 50 ohm - Lm (Q 10) -> rfn -+-> gm: MT + AT --fold_p/fold_n--> quad (PMOS) --> ifp/ifn --> load: R_L, C_L, bleed sink
-                                  ^ vbm ^ vba       ^ fold: cascoded PMOS      ^ LO gates, AC coupled       +-> 2 pF each
- ibias, shift[2:0], aux_en ---> bias ---------------------------------------------+
- 50 ohm - lop/lon -----------> lobuf: two inverter chains -------------------------+
+            testbench                                      hodmix
+ 50 ohm - Lm 8.2 nH (Q 10) -> rfp -+
+ 50 ohm - Lm 8.2 nH (Q 10) -> rfn -+-> gm: MT + AT --fold_p/fold_n--> quad (PMOS) --> ifp/ifn --> load: R_L, C_L, bleed sink
+                                         ^ vbm ^ vba       ^ fold: cascoded PMOS      ^ LO gates, AC coupled       +-> 2 pF each
+ ibias, shift[2:0], aux_en ----------> bias ---------------------------------------------+
+ 50 ohm - lop/lon ------------------> lobuf: two inverter chains -------------------------+
 ```
 
 ## Blocks
 
 | Cell | Contents |
 |---|---|
-| hodmix_gm | MT 20/0.15 and AT 46/0.15 per side, DC block, 0.55 pF shunt MIM, 113 ohm termination to vbm, AT gate coupled from the MT gate and biased from vba |
-| hodmix_fold | PMOS fold source 320/0.5 under a 140/0.15 cascode, 1.85 mA per side at 27 C |
+| hodmix_gm | MT 8/0.15 (4 fingers) and AT 18/0.15 (9 fingers) per side, DC block of 3 x 1.8 pF, 0.36 pF shunt MIM, 650 ohm termination to vbm, AT gate coupled from the MT gate and biased from vba through 3.2 kohm |
+| hodmix_fold | PMOS fold source 560/0.5 under a 120/0.15 cascode, 1.29 mA a side reaching the switches at tt |
 | hodmix_quad | four PMOS switches 50/0.15, 1 pF LO coupling, 3 kohm gate returns to vblp and vbln |
-| hodmix_load | 500 ohm res_high_po and 0.3 pF MIM on each IF output, 0.3 mA NMOS bleed sink |
-| hodmix_bias | MT, AT, fold and bleed replicas fed from ibias, 3-bit shift string, aux_en switch, fold cascode bias vbc from one pfet diode, switch-gate bias vbl from a switch replica under a PTAT drop |
-| hodmix_lobuf | two identical two-stage inverter chains, 270 ohm gate resistors, 10 kohm across each complementary pair, stage-2 neutralisation MIMs to the other chain |
+| hodmix_load | 600 ohm res_high_po and 0.13 pF MIM on each IF output, 0.71 mA NMOS bleed sink (140/1) |
+| hodmix_bias | MT, fold and bleed replicas fed from ibias; AT bias vba as the mean of an AT replica and a long-channel replica on one 3-bit shift string; aux_en switch; fold cascode bias vbc from one pfet diode; switch-gate bias vbl from a switch replica under a PTAT drop |
+| hodmix_lobuf | two identical two-stage inverter chains (stage 1 6/18, stage 2 11.8/36), 270 ohm gate resistors, 5.1 and 3.6 kohm across the complementary pairs, 12 fF stage-2 neutralisation MIMs to the other chain |
 | hodmix_core, hodmix | wiring only |
 
 ## Ports of hodmix
@@ -39,7 +39,7 @@ schematics.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| rfp, rfn | input | RF, 2.40 to 2.48 GHz, after the lumped match (series Lm near 3.3 nH); DC-blocked inside |
+| rfp, rfn | input | RF, 2.40 to 2.48 GHz, after the lumped match (series Lm of 8.2 nH, Q 10, outside the IP); DC-blocked inside |
 | lop, lon | input | complementary rail-to-rail LO, 2.40 to 2.48 GHz |
 | ifp, ifn | output | differential IF up to 100 MHz, common mode near 0.35 V at 27 C, 2 pF load each |
 | ibias | input | reference current sunk by the IP, 20 uA at 27 C, proportional to absolute temperature |
@@ -117,13 +117,13 @@ side (g1, g2 and g3 of the pin voltage, g1 and g3 complex at 2.44 GHz), tanh
 commutation by the LO pins and a single-pole IF load.
 
     make model        # build/hodmix.osdi, compiled with OpenVAF
-    make sweep        # model fit at tt and ff_cold, then -40 to +5 dBm a tone, into doc/data/
+    make sweep        # model fit at tt and ss_hot, then -40 to +5 dBm a tone, into doc/data/
 
 The model bench of `signoff/hodmix.toml` (`hodmix/model.py`) fits it to the
 extracted core with the LO held and runs the model's two-tone and the whole
 mixer's transistor two-tone in the same run. The fit, its agreement and a
 step-size trap are in `doc/notes/model-fit.md`. `make sweep`
-(`hodmix/sweep.py`) writes `doc/data/sweep_tt.csv`, `sweep_ff_cold.csv` and
+(`hodmix/sweep.py`) writes `doc/data/sweep_tt.csv`, `sweep_ss_hot.csv` and
 `sweep_summary.json`, about 4 CPU minutes for each fit and 3 for each sweep.
 
 ## Datasheet
