@@ -492,8 +492,9 @@ the extraction's wire and plate capacitance (``make wires``).
      - medium
      - The smaller transconductor and MT replica free core current; the
        stronger LO buffer takes part of it back.
-     - mix at tt with ``--at ibias_scale=1.05`` on the extracted core,
-       recorded in the README.
+     - mix at tt with ``--at ibias_scale=1.05`` on the extracted core
+       (commit e0c1660): 11.61 mW against 11.27 mW at the nominal current,
+       so row power holds with 0.39 mW to spare.
    * - 19
      - The mix bench named a net of the extraction
        (``xdut.xcore.xfold_src_p``) for its copy cascode, so
@@ -542,7 +543,9 @@ figures in the right-hand column are from later runs of this checkout.
      - medium
      - None in the circuit. The row is nominal, as the specification gives
        it; the seeds' spread is a datasheet figure, not a limit.
-     - mgtr bench with eight seeds, outside CI (doc/notes/mgtr-step.md).
+     - mgtr bench with the eight seeds on the schematic, outside CI:
+       5.62 to 7.73 dB, sigma 0.80 dB, two seeds under 6 dB
+       (doc/notes/mgtr-step.md, section "Mismatch").
    * - T3
      - The mgtr bench runs the schematic core, which lacks the wiring and
        plate capacitance of the drawing, so its step reads the wrong
@@ -588,7 +591,7 @@ figures in the right-hand column are from later runs of this checkout.
      - low
      - Accepted: the whole mixer stays within 12 mW with 5 % more bench
        current, which the power row and its ibias_scale run show.
-     - Row power; mix at tt with ``--at ibias_scale=1.05``.
+     - Row power; mix at tt with ``--at ibias_scale=1.05``: 11.61 mW.
 
 The reviewer also worked cases that held: power 10.58 mW with 5 % more
 reference current on the schematic; IIP3 +2.59 to +7.15 dBm over the five

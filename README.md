@@ -184,11 +184,15 @@ interdigitated diffusion under the cascodes.
 
 `signoff run signoff/hodmix_core.toml` checks DRC, LVS and extraction, and the
 row core_transconductance: the differential RF-to-IF transconductance at
-2.44 GHz with the LO held (`benches/core_gm.sp`), at least 4.5 mS at tt,
+2.44 GHz with the LO held (`benches/core_gm.sp`), at least 1.9 mS at tt,
 ss_cold and ff_hot, and a planted layout fault (an AT finger moved to the
-other side, `tests/faults/at_unit_wrong_side.patch`) that LVS must catch. It
-took 13 s of wall time. The drawn core measures 4.80 to 5.58 mS, carries
-1.7 pF of extracted wiring capacitance and covers 17,087 um2.
+other side, `tests/faults/at_unit_wrong_side.patch`) that LVS must catch. The
+1.9 mS follows the same rule as the first core's 4.5 mS: the schematic core's
+weakest corner (2.30 mS at ss_cold) less the share of gain that the whole
+mixer's worst corner holds over the 3 dB limit (16 % in amplitude), applied
+to the 0.4x transconductor. At commit 24c60a3 on a
+clean clone it ended SIGNOFF PASS in about a minute of wall time. The drawn
+core measures 2.14 (ss_cold) to 2.58 mS and covers 21,480 um2.
 
 ![hodmix_core layout](doc/hodmix_core.png)
 

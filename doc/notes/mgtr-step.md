@@ -183,6 +183,30 @@ settings. With them the kept circuit reads 7.78 dB at the bench's settings,
 of reltol and a quarter of the step (scratch copies of the mgtr deck, tt), so
 the figure has converged.
 
+## Mismatch
+
+The row is nominal, as the specification gives it. Over the eight fixed
+mismatch seeds of the project (`signoff sim --schematic signoff/hodmix.toml
+mgtr --corner tt --samples 8`, commit e0c1660 with wire loads) the step
+reads 5.62 to 7.73 dB, sigma 0.80 dB, against 7.63 dB without mismatch:
+
+| Seed | AT on (dBm) | AT off (dBm) | Step (dB) |
+|---|---|---|---|
+| 1 | +6.42 | -0.87 | 7.29 |
+| 2 | +5.70 | -1.21 | 6.91 |
+| 3 | +5.60 | -0.13 | 5.73 |
+| 4 | +6.51 | -1.18 | 7.69 |
+| 5 | +5.93 | -0.93 | 6.86 |
+| 6 | +3.99 | -1.64 | 5.62 |
+| 7 | +6.34 | -0.52 | 6.86 |
+| 8 | +6.62 | -1.11 | 7.73 |
+
+Two seeds fall under 6 dB. Seed 6 loses on its low IM3 side with the AT on
+(+3.99 dBm), seed 3 on its high side (+5.60 dBm) while its AT-off figure
+rises to -0.13 dBm. A code scan of those seeds was not run, so whether
+another code restores their step is open. The whole mixer's IIP3 over the
+same seeds stays above the -2 dBm row (iip3 bench, row iip3_mismatch).
+
 ## The in-phase budget at the kept point
 
 `make split` at tt, schematic, on the kept circuit:
