@@ -51,23 +51,25 @@ source delivers only the gate charge.
 
 ## Figures
 
-lo_port bench, `signoff sim signoff/hodmix.toml lo_port --corner CORNER`, on
-the extracted core and with `--schematic`, 50 um switches:
+lo_port bench on the extracted core, from the recorded signoff run of commit
+24c60a3 (doc/data/signoff), with the buffer of device-voltages.md (stage 2
+11.8/36, 5.1 and 3.6 kohm across the complementary pairs):
 
-| Corner | re_small_diff_ohm | re_small_common_ohm | re_large_ohm | re_min_ohm, extracted | re_min_ohm, schematic |
-|---|---|---|---|---|---|
-| tt | 516.2 | 565.5 | 481.5 | 481.5 | 477.2 |
-| ss_cold | 274.6 | 265.8 | 524.1 | 265.8 | 265.8 |
-| ss_hot | 624.4 | 676.9 | 557.5 | 557.5 | 551.2 |
-| ff_cold | 446.3 | 496.7 | 407.6 | 407.6 | 405.9 |
-| ff_hot | 472.0 | 504.1 | 432.0 | 432.0 | 429.8 |
+| Corner | re_small_diff_ohm | re_small_common_ohm | re_large_ohm | re_min_ohm |
+|---|---|---|---|---|
+| tt | 463.5 | 546.9 | 354.1 | 354.1 |
+| ss_cold | 297.1 | 295.1 | 405.0 | 295.1 |
+| ss_hot | 534.1 | 603.3 | 425.5 | 425.5 |
+| ff_cold | 360.6 | 427.6 | 288.9 | 288.9 |
+| ff_hot | 370.0 | 422.8 | 305.0 | 305.0 |
 
-The first three columns are from the extracted runs. With the earlier
-70 um switches the same buffer gives 484.0 ohm at tt (extracted core) and
-479.5 ohm (schematic). The port's conductance is small, 16 to 50 uS in both
-modes in scratch .ac runs at tt, ss_cold and ff_cold, and the 270 ohm gate
-resistor sets most of the real part. Its margin is that of a resistor, not of
-a cancellation.
+The lower resistors across the pairs and the stronger stage 2 took the
+large-signal figure from 481.5 to 354.1 ohm at tt against the first buffer of
+the passive port, which read 265.8 to 557.5 ohm over the corners on the
+extracted core. The port's conductance is small, 16 to 50 uS in both modes
+in scratch .ac runs of the first buffer at tt, ss_cold and ff_cold, and the
+270 ohm gate resistor sets most of the real part. Its margin is that of a
+resistor, not of a cancellation.
 
 ## Buffer figures
 
@@ -97,10 +99,8 @@ than the earlier buffer's 48.9 to 51.0 %. A scratch run with the earlier
 6/18 um stage 1 gave 48.8 to 51.6 %, but it needed 5 kohm between mid_p and
 mid_n and 3.53 mW at tt to stay inside the rails.
 
-The whole mixer at tt (mix bench) gives 6.31 dB and 11.22 mW on the extracted
-core, against 6.30 dB and 11.64 mW in the README's results for the earlier
-buffer and quad. The
-schematic run of the mix bench fails on its cascode probe, which names an
-extracted net, so a copy of the deck without that probe was run on the
-schematic: 6.83 dB and 10.63 mW, against 6.79 dB and 10.83 mW for the earlier
-buffer and quad.
+With the first buffer of the passive port the whole mixer at tt (mix bench)
+gave 6.31 dB and 11.22 mW on the extracted core of that time. With this
+buffer and the redesigned core the recorded run of commit 24c60a3 reads
+6.02 dB and 11.27 mW. The mix bench now names only ports of hodmix_core, so
+it runs on the schematic as well (doc/design_review.rst, finding 19).
