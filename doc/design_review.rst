@@ -432,8 +432,9 @@ the extraction's wire and plate capacitance (``make wires``).
        current 1.29 mA at tt from the MT current freed, fold sources at half
        density for the crossover headroom, a third more LO stage-2 drive
        (doc/notes/mgtr-step.md, attempts 7 to 9).
-     - Row mgtr_iip3_gain, met: see the recorded run in the README.
-       ``make split`` holds the split runs of the kept point.
+     - Row mgtr_iip3_gain, met: 7.63 dB (+6.64 against -0.99 dBm) in the
+       recorded run of commit 24c60a3. ``make split`` holds the split runs
+       of the final point (doc/notes/mgtr-step.md).
    * - 12
      - Gain given back at the gate lowers every absolute IIP3 by the same
        step-up, so ff_cold could fall under -2 dBm.
@@ -441,8 +442,9 @@ the extraction's wire and plate capacitance (``make wires``).
      - R_L raised to 600 ohm, the most that holds the IF pole above 100 MHz
        at ss_hot (row if_pole), then R_t 650 ohm at the gate, only as far as
        the gain at ff_cold needs.
-     - Rows conversion_gain and iip3 at every corner, and if_pole (103 MHz
-       at ss_hot), met.
+     - Rows conversion_gain (4.43 dB at ff_cold at least), iip3 (+0.44 dBm
+       at ss_hot at least, +2.69 at ff_cold) and if_pole (103 MHz at
+       ss_hot), met in the recorded run.
    * - 13
      - A 300 to 450 ohm termination with a Q 10 inductor is sensitive to the
        corners, and the AT bias resistor no longer isolates the AT gate.
@@ -450,7 +452,7 @@ the extraction's wire and plate capacitance (``make wires``).
      - Lm 8.2 nH, shunt MIM sized against the extracted gate node (it holds
        about 0.4 pF of plate and wiring capacitance), AT bias resistor
        3.2 kohm.
-     - Row s11 at every corner, met.
+     - Row s11 at every corner, met: -15.5 dB at worst (ff_hot).
    * - 14
      - The AT density that cancels g_m'' moves with process, and a pure AT
        replica leaves the fast corners off their optimum.
@@ -477,7 +479,8 @@ the extraction's wire and plate capacitance (``make wires``).
      - No capacitor on the pins. Resistors across the complementary nodes
        and small stage-2 neutralisation MIMs hold the buffer within its
        rails (doc/notes/lo-port.md).
-     - New bench lo_port and row lo_input_passive at every corner, met.
+     - New bench lo_port and row lo_input_passive at every corner, met:
+       289 ohm at least (ff_cold).
    * - 17
      - The stage-2 LO outputs overshot to 2.016 V (steady) and 2.055 V
        (start) at ff_cold, 1.98 V.
@@ -532,11 +535,12 @@ figures in the right-hand column are from later runs of this checkout.
        cross drifts from 56.5 % to 45.6 % of the supply over process. A
        wider stage-2 nfet centres it but costs 0.65 dB of MGTR step.
      - high
-     - The crossing was left where it is; the step has the smaller margin.
-       The margin is read on the extracted core, whose gate nodes carry the
-       drawn capacitance.
-     - Row fold_cascode_margin: see signoff/pending for the corners still
-       short and the attempts.
+     - The crossing was left where it is, since the wider nfet costs more
+       step. vbl was lowered by 27 mV at tt instead (R_top 110 um), for
+       0.15 dB of step. The row is read on the extracted core.
+     - Row fold_cascode_margin in the recorded run, after vbl was lowered
+       by 27 mV at tt: ss_cold 0.159 V, ff_hot 0.185 V; ss_hot -0.096 V,
+       pending with its attempts (doc/notes/fold-cascode-headroom.md).
    * - T2
      - Over eight mismatch seeds the step has a sigma of 0.89 dB, and two
        seeds fall under 6 dB.

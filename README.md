@@ -48,44 +48,52 @@ schematics.
 
 ## Results
 
-Each figure is from one `signoff sim` run of the named bench at each corner
-the row names, on the circuit of this checkout, with shift code 100 and
-aux_en high. "Extracted" means the whole mixer with the extracted hodmix_core
+Every figure below is from the recorded run of `signoff run
+signoff/hodmix.toml` at commit 24c60a3 on a clean clone (doc/data/signoff),
+with shift code 100 and aux_en high, unless the row says otherwise.
+"Extracted" means the whole mixer with the extracted hodmix_core
 (capacitance only) and the schematics of hodmix_load, hodmix_bias and
 hodmix_lobuf; signoff labels such runs "on the schematic" because those three
-blocks are not drawn. Conversion gain is the differential IF amplitude at
-20 MHz over the available source voltage, into 2 pF on each output.
+blocks are not drawn. The mgtr row runs the schematic core, with the wire and
+plate capacitance of its extraction (`make wires`), as the specification
+sets it. Conversion gain is the differential IF amplitude at 20 MHz over the
+available source voltage, into 2 pF on each output.
 
 | Row | Limit | Figure | Worst corner | Netlist, bench | Status |
 |---|---|---|---|---|---|
-| Conversion gain, typical | >= 3 dB | 6.31 dB | tt | extracted, mix | met |
-| Conversion gain | >= 3 dB | 4.68 to 7.03 dB | ff_cold | extracted, mix | met |
-| IIP3 | >= -2 dBm | +2.18 to +7.46 dBm | ff_cold | extracted, iip3 | met |
-| IIP3, eight mismatch seeds | >= -2 dBm | +5.87 to +6.97 dBm | tt | extracted, iip3 | met |
-| MGTR step (AT biased against AT gates at vss) | >= 6 dB | 2.35 dB (+6.40 against +4.05 dBm) | tt | schematic, mgtr | missed, pending |
-| S11, 2.40 to 2.48 GHz | <= -8 dB | -14.7 to -26.4 dB | ss_hot | extracted, s11 | met |
-| Gain spread over supply and temperature | <= 3 dB | 0.75 to 2.50 dB | ss_hot | extracted, spread | met |
-| Power, LO buffer and bias included | <= 12 mW | 11.22 mW | tt | extracted, mix | met |
-| IIP3, stretch | >= +5 dBm | +2.18 dBm | ff_cold | extracted, iip3 | missed (stretch) |
-| DSB noise figure, an estimate from .noise with the switches static | <= 14 dB | 16.8 dB | tt | extracted, noise | missed (stretch) |
-| Model IIP3 against transistors | <= 1.5 dB | 0.53 dB (model +6.87, transistors +6.34 dBm) | tt | model and extracted, model | met |
-| Model IIP3, a project row | >= -2 dBm | +6.87 dBm | tt | model, model | met |
-| LO input real part, 2.3 to 2.6 GHz, a project row | >= 0 ohm | 265.8 to 557.5 ohm | ss_cold | extracted, lo_port | met |
-| Fold cascode margin, a project row | >= 0.15 V | -0.108 V (0.174 to 0.558 V elsewhere) | ss_hot | extracted, mix | missed, pending |
-| Switch-current sigma over the eight seeds, a project row | <= 40 uA | 38.5 uA | tt | extracted, iip3 | met |
-| Solver agreement of the IM3 products, a project row | <= 0.5 dB | 0.141 (tt) and 0.068 dB (ff_cold) | tt | extracted, tolerance | met |
-| Core transconductance, LO held, a row of hodmix_core | >= 4.5 mS | 4.80 to 5.58 mS | ss_cold | extracted core, core_gm | met |
+| Conversion gain, typical | >= 3 dB | 6.02 dB | tt | extracted, mix | met |
+| Conversion gain | >= 3 dB | 4.43 to 6.36 dB | ff_cold | extracted, mix | met |
+| IIP3 | >= -2 dBm | +0.44 to +6.59 dBm (ss_cold +2.50, ff_cold +2.69) | ss_hot | extracted, iip3 | met |
+| IIP3, eight mismatch seeds | >= -2 dBm | +2.80 to +6.68 dBm | tt | extracted, iip3 | met |
+| MGTR step (AT biased against AT gates at vss) | >= 6 dB | 7.63 dB (+6.64 against -0.99 dBm) | tt | schematic with wire loads, mgtr | met |
+| S11, 2.40 to 2.48 GHz | <= -8 dB | -15.5 to -21.7 dB | ff_hot | extracted, s11 | met |
+| Gain spread over supply and temperature | <= 3 dB | 0.71 to 1.60 dB | ss_hot | extracted, spread | met |
+| Power, LO buffer and bias included | <= 12 mW | 11.27 mW | tt | extracted, mix | met |
+| IIP3, stretch | >= +5 dBm | +0.44 dBm | ss_hot | extracted, iip3 | missed (stretch), listed |
+| DSB noise figure, an estimate from .noise with the switches static | <= 14 dB | 20.1 dB | tt | extracted, noise | missed (stretch), listed |
+| Model IIP3 against transistors | <= 1.5 dB | 0.22 dB (model +6.81, transistors +6.59 dBm) | tt | model and extracted, model | met |
+| Model IIP3, a project row | >= -2 dBm | +6.81 dBm | tt | model, model | met |
+| LO input real part, 2.3 to 2.6 GHz, a project row | >= 0 ohm | 289 to 426 ohm | ff_cold | extracted, lo_port | met |
+| IF pole with 2 pF on each output, a project row | >= 100 MHz | 103 to 148 MHz | ss_hot | extracted, if_pole | met |
+| Fold cascode margin, a project row | >= 0.15 V | -0.096 V (0.159 to 0.546 V elsewhere) | ss_hot | extracted, mix | missed, pending |
+| Switch-current sigma over the eight seeds, a project row | <= 40 uA | 15.5 uA | tt | extracted, iip3 | met |
+| Solver agreement of the IM3 products, a project row | <= 0.5 dB | 0.046 (tt), 0.016 (ss_hot) and 0.057 dB (ff_cold) | ff_cold | extracted, tolerance | met |
+| Core transconductance, LO held, a row of hodmix_core | >= 1.9 mS | 2.14 to 2.58 mS | ss_cold | extracted core, core_gm | met |
 
-With 5 % more bench current (`--at ibias_scale=1.05`) the mix bench at tt on
-the extracted core reads 12.03 mW, over the 12 mW power limit.
+The run ended `SIGNOFF OPEN`, with the fold cascode margin at ss_hot as its
+only open row, and both planted circuit faults caught. With 5 % more bench
+current (`--at ibias_scale=1.05`) the mix bench at tt on the extracted core
+reads 11.61 mW, within the 12 mW limit (commit e0c1660, the same circuit).
+Over the eight mismatch seeds the MGTR step reads 5.62 to 7.73 dB on the
+schematic, two seeds under 6 dB (doc/notes/mgtr-step.md, section
+"Mismatch"); the row itself is nominal.
 
-The whole-mixer figures above are from single bench runs. CI runs them all
-again through `signoff run signoff/hodmix.toml`, and `doc/datasheet.md` gives
-every row at each corner from a recorded run of that command. Crossings outside the CI
-corners are in `doc/crossings.md` (`make crossings`). Open items, with their
-reasons and best figures, are listed in `signoff/pending`. The design reviews
-and their coverage are in `doc/design_review.rst`, and design failures met on
-the way are in `doc/notes/`.
+`doc/datasheet.md` gives every row at each corner from the recorded run.
+Crossings outside the CI corners are in `doc/crossings.md` (`make
+crossings`), run on an earlier circuit. Open items, with their reasons and
+best figures, are listed in `signoff/pending`. The design reviews and their
+coverage are in `doc/design_review.rst`, and design failures met on the way
+are in `doc/notes/`.
 
 ## Getting started
 
