@@ -225,6 +225,29 @@ part of the quad and IF side's IM3 as well as the MT's, and the best code
 depends on how large that side's IM3 is at each corner (at-bias-law.md). The
 RF share reaching the switches is 87 % (split_share).
 
+At the final point (wire loads on the schematic core, the buffer held within
+1.99 V, vbl 27 mV lower), the same benches at tt on a clean clone of the
+commit after 24c60a3 (same circuit; `signoff sim signoff/hodmix.toml BENCH
+--corner tt`):
+
+| Run | AT on (dBm) | AT off (dBm) |
+|---|---|---|
+| hodmix_gm alone, drains held at 0.8 V (split_gm) | +3.71 | +1.27 |
+| quad and IF side with a linear transconductor of 2.8 mS (split_quad) | +5.62 | +5.62 |
+| mgtr runs with ideal bleed sinks, codes 011 to 110 (split_bleed) | +1.80, +2.83, +4.15, +5.27 | -0.01 |
+| whole mixer (mgtr, recorded run) | +6.64 | -0.99 |
+
+The stage alone and the quad side added in phase predict -0.09 dBm with the
+AT off, against -0.99 dBm measured: 0.9 dB of IM3 that neither split holds
+alone. Before the wire loads, the buffer change and the lower vbl the whole
+mixer read -0.03 dBm against the same prediction; split_gm and split_quad
+run without the wire loads, which are the largest of the three changes to
+the step (0.8 dB), but the three were not split for the AT-off figure. With the AT on, ideal bleed sinks now lower the
+figure at code 100 (+2.83 against +6.64 dBm) and move the best code up, so
+the real sinks' IM3 is part of what the AT cancels at this point. The RF
+share reaching the switches is 82.7 % (split_share), against 87.4 % before
+the wire loads.
+
 Each further dB of step trades against a row that binds. A lower switch-gate
 bias or a wider cascode buys fold cascode margin and costs 0.7 to 0.8 dB of
 step. A stronger LO stage 2 costs power, and past a third more drive it
