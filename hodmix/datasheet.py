@@ -361,13 +361,32 @@ def read_model_sweep(data):
         raise DatasheetError(f"{path}: missing; {what}")
     try:
         summary = json.loads(path.read_text())
-        figures = {corner: {key: float(summary[corner][key]) for key in ("iip3_dbm", "p1db_dbm")}
-                   for corner in sweeps}
+        figures = {}
+        for corner in sweeps:
+            entry = summary[corner]
+            # an expanding model has no compression point (null); its gain change over the sweep says so
+            figures[corner] = {"iip3_dbm": float(entry["iip3_dbm"]),
+                               "p1db_dbm": None if entry["p1db_dbm"] is None else float(entry["p1db_dbm"]),
+                               "gain_change_db": float(entry["gain_change_db"]),
+                               "last_dbm": float(entry["last_dbm"])}
     except (ValueError, KeyError, TypeError) as error:
-        raise DatasheetError(f"{path}: needs iip3_dbm and p1db_dbm for {' and '.join(SWEEP_CORNERS)} ({error!r})") from None
-    if not all(math.isfinite(value) for corner in figures.values() for value in corner.values()):
+        raise DatasheetError(f"{path}: needs iip3_dbm, p1db_dbm, gain_change_db and last_dbm for "
+                             f"{' and '.join(SWEEP_CORNERS)} ({error!r})") from None
+    if not all(value is None or math.isfinite(value) for corner in figures.values() for value in corner.values()):
         raise DatasheetError(f"{path}: a figure is not finite")
     return sweeps, figures
+
+
+def compression_words(corner, values):
+    """The model's compression point, or its gain change where it has none in the sweep."""
+    if values["p1db_dbm"] is not None:
+        return (f"At {corner} the model gives an IIP3 of {values['iip3_dbm']:+.2f} dBm and a P1dB of "
+                f"{values['p1db_dbm']:+.2f} dBm.")
+    why = ("the fitted cubic term expands the gain rather than compressing it" if values["gain_change_db"] > 0
+           else "the fitted cubic term compresses it only slowly")
+    return (f"At {corner} the model gives an IIP3 of {values['iip3_dbm']:+.2f} dBm, and its single-tone gain does "
+            f"not fall 1 dB up to {values['last_dbm']:+.1f} dBm: it changes by {values['gain_change_db']:+.2f} dB "
+            f"there, because {why}, so the model has no P1dB in the sweep.")
 
 
 # plots
@@ -462,7 +481,8 @@ def plot_model_sweep(pyplot, sweeps, figures, path, source):
         axes.plot(span, [level + gain for level in span], "C0:", linewidth=0.8)
         axes.plot(span, [3 * level - 2 * iip3 + gain for level in span], "C1:", linewidth=0.8)
         axes.plot([iip3], [iip3 + gain], "ks", markersize=4, label=f"IIP3 {iip3:+.1f} dBm")
-        axes.axvline(p1db, color="C2", linestyle="--", linewidth=0.8, label=f"P1dB {p1db:+.1f} dBm")
+        if p1db is not None:
+            axes.axvline(p1db, color="C2", linestyle="--", linewidth=0.8, label=f"P1dB {p1db:+.1f} dBm")
         axes.set_title(f"model, {corner}")
         axes.set_xlabel("input power per tone (dBm)")
         axes.legend(fontsize=7, loc="lower right")
@@ -724,12 +744,12 @@ def render(run, rows, curves, model, layout, figure_names, paths):
         "",
         "These are model figures. They come from the Verilog-A model (polynomial transconductor, tanh LO "
         "commutation), not from transistors. The dotted lines are slopes of one and three through the extrapolated "
-        "IIP3, and the dashed line marks the 1 dB compression point of a single tone. The model is a cubic, so "
-        "its curves above the compression point say nothing of the transistors. Its agreement with the "
+        "IIP3, and a dashed line marks the 1 dB compression point of a single tone where there is one. The model is "
+        "a cubic, so "
+        "its curves at high power say nothing of the transistors. Its agreement with the "
         "transistors is held at tt only (doc/notes/model-fit.md). "
         + model_against_transistors(model_figures, by_name["iip3"]) + " "
-        + " ".join(f"At {corner} the model gives an IIP3 of {values['iip3_dbm']:+.2f} dBm and a P1dB of "
-                   f"{values['p1db_dbm']:+.2f} dBm." for corner, values in model_figures.items())
+        + " ".join(compression_words(corner, values) for corner, values in model_figures.items())
         + " " + " ".join(f"The {corner} sweep is {paths['data']}/sweep_{corner}.csv"
                          + (f" ({comment})." if comment else ".") for corner, (comment, _) in sweeps.items()),
         "",

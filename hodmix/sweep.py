@@ -18,6 +18,10 @@ class SweepError(Exception):
     """A sweep that cannot give the intercept or the compression point."""
 
 
+class NoCompression(SweepError):
+    """The gain does not fall by the asked drop within the swept powers."""
+
+
 def intercept(points, below=-25.0):
     """IIP3 from lines of slope 1 and 3 through the points at or below `below` dBm.
 
@@ -46,7 +50,15 @@ def compression(points, drop=1.0):
         loss_a, loss_b = reference - (out_a - pin_a), reference - (out_b - pin_b)
         if loss_a < drop <= loss_b:
             return pin_a + (drop - loss_a) * (pin_b - pin_a) / (loss_b - loss_a)
-    raise SweepError(f"gain does not fall {drop} dB by {points[-1][0]} dBm")
+    raise NoCompression(f"gain does not fall {drop} dB by {points[-1][0]} dBm")
+
+
+def gain_change(points):
+    """Gain at the highest power less the gain at the lowest, in dB; positive where it expands."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise SweepError("fewer than two points")
+    return (points[-1][1] - points[-1][0]) - (points[0][1] - points[0][0])
 
 
 def single_tone(params, pin_dbm, folder):
@@ -94,7 +106,13 @@ def main(argv=None):
                              single_dbv=single_tone(params, float(pin), folder)))
         iip3 = min(intercept([(row["pin_dbm"], row["fund_dbv"], row[f"im3_{side}_dbv"]) for row in rows])
                    for side in ("low", "high"))
-        p1db = compression([(row["pin_dbm"], row["single_dbv"]) for row in rows])
+        single = [(row["pin_dbm"], row["single_dbv"]) for row in rows]
+        change = gain_change(single)
+        try:
+            p1db = compression(single)
+        except NoCompression:
+            # an expanding cubic has no compression point; the gain change says so
+            p1db = None
     except (FitError, MeasurementError, SweepError) as error:
         print(f"sweep: no figure: {error}", file=sys.stderr)
         return 2
@@ -113,12 +131,15 @@ def main(argv=None):
     if os.path.isfile(summary_path):
         with open(summary_path) as handle:
             summary = json.load(handle)
-    summary[args.corner] = {"iip3_dbm": round(iip3, 3), "p1db_dbm": round(p1db, 3), "netlist": "model",
+    summary[args.corner] = {"iip3_dbm": round(iip3, 3), "p1db_dbm": None if p1db is None else round(p1db, 3),
+                            "gain_change_db": round(change, 3), "last_dbm": float(powers[-1]), "netlist": "model",
                             "commit": commit(),
                             "params": {key: value for key, value in params.items()}}
     with open(summary_path, "w") as handle:
         json.dump(summary, handle, indent=1, sort_keys=True)
-    print(f"{args.corner}: extrapolated iip3_dbm = {iip3:.3f}, single-tone p1db_dbm = {p1db:.3f}, wrote {path}")
+    compressed = (f"single-tone p1db_dbm = {p1db:.3f}" if p1db is not None else
+                  f"no 1 dB compression up to {powers[-1]:+.1f} dBm")
+    print(f"{args.corner}: extrapolated iip3_dbm = {iip3:.3f}, {compressed}, gain change {change:+.3f} dB, wrote {path}")
     return 0
 
 

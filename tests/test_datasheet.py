@@ -1,11 +1,13 @@
 """Tests of the datasheet generator on small recorded runs and curve files."""
 
+import json
 import shutil
 from pathlib import Path
 
 import pytest
 
-from hodmix.datasheet import DatasheetError, generate, main, pick_worst, read_model_sweep, read_iip3_code, read_rows
+from hodmix.datasheet import (DatasheetError, compression_words, generate, main, pick_worst, read_iip3_code,
+                              read_model_sweep, read_rows)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -161,3 +163,25 @@ def test_command_fails_without_the_model(tmp_path, capsys):
     assert status == 1
     assert "sweep_summary.json: missing" in capsys.readouterr().err
     assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_expanding_model_has_no_compression_point(tmp_path):
+    shutil.copytree(CASES, tmp_path / "data")
+    path = tmp_path / "data" / "sweep_summary.json"
+    summary = json.loads(path.read_text())
+    summary["tt"].update(p1db_dbm=None, gain_change_db=0.4)
+    path.write_text(json.dumps(summary))
+    _, figures = read_model_sweep(tmp_path / "data")
+    assert figures["tt"]["p1db_dbm"] is None
+    words = compression_words("tt", figures["tt"])
+    assert "does not fall 1 dB up to +0.0 dBm: it changes by +0.40 dB" in words and "expands" in words
+
+
+def test_summary_without_gain_change(tmp_path):
+    shutil.copytree(CASES, tmp_path / "data")
+    path = tmp_path / "data" / "sweep_summary.json"
+    summary = json.loads(path.read_text())
+    del summary["ss_hot"]["gain_change_db"]
+    path.write_text(json.dumps(summary))
+    with pytest.raises(DatasheetError, match="gain_change_db"):
+        read_model_sweep(tmp_path / "data")

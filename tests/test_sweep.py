@@ -7,7 +7,7 @@ import pytest
 
 from hodmix.iip3 import Record
 from hodmix.model import FitError, fit_edge, fit_static
-from hodmix.sweep import SweepError, compression, intercept
+from hodmix.sweep import NoCompression, SweepError, compression, gain_change, intercept
 
 
 def cubic_points(gain_db, iip3_dbm, powers):
@@ -30,6 +30,15 @@ def test_compression_known():
     points = [(-40.0, -40.0), (-5.0, -5.5), (0.0, -1.5)]
     assert compression(points) == pytest.approx(-2.5, abs=1e-9)
     assert compression(list(reversed(points))) == pytest.approx(-2.5, abs=1e-9)
+
+
+def test_expanding_gain_has_no_compression_point():
+    # gain rises 0.3 dB by 0 dBm: no compression point, and the change is reported
+    points = [(-40.0, -40.0), (-5.0, -4.9), (0.0, 0.3)]
+    with pytest.raises(NoCompression, match="does not fall"):
+        compression(points)
+    assert gain_change(points) == pytest.approx(0.3, abs=1e-9)
+    assert gain_change([(-40.0, -40.0), (-5.0, -5.5), (0.0, -1.5)]) == pytest.approx(-1.5, abs=1e-9)
 
 
 def test_missing_points_fail():
