@@ -36,7 +36,7 @@ xdut rfp rfn fold_p fold_n vbm vba 0 hodmix_gm
 * The LO inputs are grounded and the gate returns set one switch of each pair
 * on at vgsw and the other off at vdd. The IF is held at its 0.35 V common mode.
 xfold vdd fold_p fold_n vbp vbc src_p src_n hodmix_fold
-xquad vdd 0 fold_p fold_n 0 0 if_p if_n gsw vdd hodmix_quad
+xquad vdd 0 fold_p fold_n 0 0 if_p if_n gsw vdd gate_qp gate_qn hodmix_quad
 vif_p if_p 0 0.35
 vif_n if_n 0 0.35
 
