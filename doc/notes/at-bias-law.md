@@ -123,6 +123,30 @@ No law built from replica voltages at PTAT currents fits these optima: a
 minimax search over pairs of the same references, with any weights and tt
 held at 0.612 V, left at least 3.5 steps at some corner.
 
+## On the extracted core
+
+`make code-scan SCAN_JOBS=3` (doc/data/code_scan.csv and code_scan.md, runs
+of commit e0c1660, whose circuit is that of the recorded signoff run; 6348
+CPU s) runs the iip3 bench on the whole mixer with the extracted core, every
+code at every corner:
+
+| Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Best code | Code 100 within one step |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.30 | 4.42 | 4.99 | 5.93 | 6.59 | 5.96 | 5.02 | 3.85 | 100 | yes |
+| ss_cold | 3.81 | 3.85 | 3.69 | 3.22 | 2.50 | 1.69 | 0.90 | 0.21 | 001 | no, 3 codes |
+| ss_hot | -1.34 | -1.17 | -0.81 | -0.28 | 0.44 | 1.37 | 2.42 | 3.83 | 111 | no, 3 codes (edge) |
+| ff_cold | 3.84 | 3.91 | 3.70 | 3.27 | 2.69 | 1.92 | 1.22 | 0.57 | 001 | no, 3 codes |
+| ff_hot | 7.51 | 7.44 | 7.19 | 6.80 | 6.27 | 5.70 | 5.11 | 4.56 | 000 | no, 4 codes (edge) |
+
+IIP3 in dBm. The extracted core moves the picture of the schematic scan
+only a little: the same four corners miss, in the same directions, and the
+code 100 figures are lower (ss_hot +0.44 against +2.34 dBm on the schematic,
+with the lower vbl and the stronger LO buffer of the final circuit as well).
+At ss_hot code 111 gives 3.4 dB more than code 100, and the rise has not
+turned at the end of the range. The row iip3 holds at code 100 at every
+corner with 2.4 dB or more to spare, so the miss costs margin on the stretch
+goal, not the limit.
+
 ## Why the stage's table and the mixer disagree
 
 make size predicted the misses at ss_hot (+2.5 steps, residual -4.8 dB at the
