@@ -145,9 +145,9 @@ does not parse.
 `make record` copies `build/signoff/hodmix/spec/table.md` and `values.csv`
 into `doc/data/signoff/` with a first line naming the command, commit and date
 of the run. It refuses a run whose inputs differ from the commit's files.
-The copy there is a run of commit 8aa0da0 on a clean clone:
+The copy there is a run of commit 24c60a3 on a clean clone:
 
-    make record RUN=/path/to/run COMMIT=8aa0da0 COMMAND="signoff run signoff/hodmix.toml on a clean clone with an empty HOME"
+    make record RUN=/path/to/run COMMIT=24c60a3 DATE=2026-12-24 COMMAND="signoff run signoff/hodmix.toml on a clean clone, HOME set"
 
 The curves run outside CI from `signoff/datasheet/hodmix_datasheet.toml`,
 which includes `signoff/hodmix.toml`, three runs at a time. The benches take
@@ -158,14 +158,14 @@ reference current scales it by ibias_scale (1 unless given), so
 
 | Target | Runs | Output | CPU time |
 |---|---|---|---|
-| make curve-iip3 | iip3 at tt for codes 000 to 111, and with aux_en low at code 100 | doc/data/iip3_code.csv | 1289 s |
-| make curve-gain | mix at tt, -40, 0, 27, 85 and 125 C at 1.62, 1.8 and 1.98 V | doc/data/gain_temperature.csv | 589 s |
+| make curve-iip3 | iip3 at tt for codes 000 to 111, and with aux_en low at code 100 | doc/data/iip3_code.csv | 1407 s |
+| make curve-gain | mix at tt, -40, 0, 27, 85 and 125 C at 1.62, 1.8 and 1.98 V | doc/data/gain_temperature.csv | 667 s |
 | make curve-s11 | s11_sweep, 2.30 to 2.60 GHz, at the five corners | doc/data/s11_sweep.csv | 21 s |
 | make code-scan | iip3 for codes 000 to 111 at the five corners; `SCAN_CORNERS=ff_cold` runs one corner | doc/data/code_scan.csv, code_scan.md | about 2 CPU hours |
 
 `make curves` runs all three. The gain sweep also shows the fold cascode
-margin below its 0.15 V at tt outside the CI corners: 0.099 V at 1.62 V and
-27 C, down to -0.081 V at 1.62 V and 125 C, and 0.020 V at 1.8 V and 125 C.
+margin below its 0.15 V at tt outside the CI corners: 0.095 V at 1.62 V and
+27 C, down to -0.062 V at 1.62 V and 125 C, and 0.049 V at 1.8 V and 125 C.
 
 The code scan writes one row for each corner and code, with the IIP3, both
 floor margins, vba and the commit that the run started from. A run that gives
@@ -173,7 +173,10 @@ no IIP3 (IM3 too close to the window floor, for example) keeps its row with
 the reason, and the target then exits non-zero. `code_scan.md` gives each
 corner's best code and whether code 100 lies within one step of it. A corner
 where any code has no figure is not judged, and a corner run alone replaces
-only its own rows. The whole scan has not been run yet.
+only its own rows. The committed scan (runs of commit e0c1660, the circuit of
+the recorded run, 6348 CPU s at three runs at a time) finds code 100 best at
+tt and three or four codes off the best at the other four corners; the AT
+bias law is listed in `signoff/pending` for that (doc/notes/at-bias-law.md).
 
 ## Core layout
 
