@@ -4,21 +4,25 @@ hodmix_gm alone: differential S11 and MT and AT currents
 .include ../cells/hodmix_gm.spice
 .include ../cells/hodmix_fold.spice
 .include ../cells/hodmix_quad.spice
+.include ../cells/hodmix_bias.spice
 
 .param vdd=1.8
-* tt bias of hodmix_bias at code 100 (bias_block): MT at 0.32 mA
-.param vbm_v=0.904 vba_v=0.612 vbp_v=0.620 vbc_v=0.542
 * switch gate that holds the fold node near 0.8 V with I_fold - I_MT (make size, tt)
 .param vgsw_v=-0.452
-* Lm with its series loss for Q 10 at 2.44 GHz
-.param lm=8.5n rlm={2*3.14159265*2.44e9*lm/10}
+* Lm with its series loss for Q 10 at 2.44 GHz, as in the RF fixture
+.param lm=8.2n rlm={2*3.14159265*2.44e9*lm/10}
 
 vdd vdd 0 {vdd}
-vbm vbm 0 {vbm_v}
-vba vba 0 {vba_v}
-vbp vbp 0 {vbp_v}
-vbc vbc 0 {vbc_v}
 vgsw gsw 0 {vgsw_v}
+
+* vbm, vba, vbp and vbc from hodmix_bias at code 100, so the block follows the corner
+.param ibias_scale=1
+bref vdd ibias I=ibias_scale*20u*(temper+273.15)/300.15
+vshift2 shift2 0 {vdd}
+vshift1 shift1 0 0
+vshift0 shift0 0 0
+vaux_en aux_en 0 {vdd}
+xbias vdd 0 ibias shift2 shift1 shift0 aux_en vbm vba vbp vbc vbn vbl hodmix_bias
 
 * 50 ohm source and Lm on each input
 vsp sp 0 dc 0 ac 0.5
