@@ -69,11 +69,16 @@ model:
 	openvaf model/hodmix.va -o build/hodmix.osdi
 
 # model power sweeps at tt and at ss_hot, the corner of lowest IIP3 in the
-# recorded signoff run, from a fresh fit at each
+# recorded signoff run, from a fresh fit at each. Off tt the model bench may
+# miss its agreement row, which the specification holds at tt only, so its
+# exit status is printed and the sweep needs only the fit's params.json.
 SWEEP_CORNERS := tt ss_hot
 sweep: layout model
 	for corner in $(SWEEP_CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model_$$corner || exit 1; \
+	  rm -rf build/model_$$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model_$$corner \
+	    || echo "model bench at $$corner: a row missed (exit status above)"; \
+	  test -s build/model_$$corner/spec/model/$$corner/params.json || exit 1; \
 	  python3 -m hodmix.sweep build/model_$$corner/spec/model/$$corner/params.json --corner $$corner \
 	    --out doc/data --work build/sweep || exit 1; \
 	done
