@@ -497,6 +497,25 @@ def git(*arguments):
     return done.stdout.strip() if done.returncode == 0 else None
 
 
+# what a signoff run of the whole mixer reads: the cells, benches, layout script, configurations and faults
+RUN_INPUTS = ("cells", "benches", "layout", "model", "signoff/hodmix.toml", "signoff/hodmix.limits.toml",
+              "signoff/hodmix_core.toml", "tests/faults", "hodmix/iip3.py", "hodmix/model.py", "hodmix/noise.py")
+
+
+def changes_since(commit, root):
+    """Words on the run's input files changed between the recorded commit and HEAD."""
+    head = git("-C", str(root), "rev-parse", "--short", "HEAD")
+    changed = git("-C", str(root), "diff", "--name-only", commit, "HEAD", "--", *RUN_INPUTS)
+    if head is None or changed is None:
+        raise DatasheetError(f"cannot compare commit {commit} with HEAD in {root}")
+    if not changed:
+        return (f"This datasheet was generated at commit {head}, whose cells, benches, layout script, "
+                f"configurations and planted faults are those of commit {commit}.")
+    names = ", ".join(changed.splitlines())
+    return (f"This datasheet was generated at commit {head}. Of the files that the run reads or that sit beside "
+            f"them ({', '.join(RUN_INPUTS)}), these changed after commit {commit}: {names}.")
+
+
 def check_layout_picture(picture, script):
     """The picture must be newer than the last change of the layout script."""
     if not Path(picture).is_file():
@@ -684,7 +703,7 @@ def render(run, rows, curves, model, layout, figure_names, paths):
         f"Every figure in this table is from {recorded}, with the shift code at 100 and aux_en high. Mismatch rows "
         f"use eight fixed seeds at tt. \"Extracted core\" means the whole mixer with the extracted hodmix_core "
         f"(capacitance only) and the schematics of hodmix_load, hodmix_bias and hodmix_lobuf. A stretch row gates "
-        f"nothing.",
+        f"nothing. {paths['changes']}",
         "",
         "| Row | Limit | " + " | ".join(CORNERS) + " | Worst | Bench | Netlist | Status |",
         "|---|---|" + "---|" * len(CORNERS) + "---|---|---|---|",
@@ -778,7 +797,8 @@ def generate(paths):
               "s11": read_s11(data / "s11_sweep.csv")}
     model = read_model_sweep(data)
     layout = check_layout_picture(paths["layout"], paths["layout_script"])
-    paths = dict(paths, ports=ports_table(paths["readme"]), lm_nh=fixture_inductance(paths["root"]))
+    paths = dict(paths, ports=ports_table(paths["readme"]), lm_nh=fixture_inductance(paths["root"]),
+                 changes=changes_since(run["commit"], paths["root"]))
 
     out = Path(paths["out"])
     folder = out.parent / "datasheet"

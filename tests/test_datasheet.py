@@ -2,12 +2,13 @@
 
 import json
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from hodmix.datasheet import (DatasheetError, compression_words, generate, main, pick_worst, read_iip3_code,
-                              read_model_sweep, read_rows)
+from hodmix.datasheet import (DatasheetError, changes_since, compression_words, generate, main, pick_worst,
+                              read_iip3_code, read_model_sweep, read_rows)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -54,7 +55,9 @@ def test_code_curve_reads_every_code():
     assert source["netlist"].startswith("whole mixer, extracted hodmix_core")
 
 
-def test_whole_datasheet(tmp_path):
+def test_whole_datasheet(tmp_path, monkeypatch):
+    # the history of a clone may be shallow; changes_since has its own test on a made-up repository
+    monkeypatch.setattr("hodmix.datasheet.changes_since", lambda commit, root: "CHANGES OF THE TEST.")
     data = tmp_path / "data"
     shutil.copytree(CASES, data)
     out = tmp_path / "doc" / "datasheet.md"
@@ -66,6 +69,7 @@ def test_whole_datasheet(tmp_path):
              "readme": ROOT / "README.md", "layout": picture, "layout_script": tmp_path / "none.tcl", "root": ROOT}
     generate(paths)
     text = out.read_text()
+    assert "A stretch row gates nothing. CHANGES OF THE TEST." in text
     # the performance rows come from the recorded run of the project, whatever its figures
     _, recorded = read_rows(paths["signoff"] / "table.md", paths["signoff"] / "values.csv", paths["config"], ROOT,
                             set())
@@ -185,3 +189,28 @@ def test_summary_without_gain_change(tmp_path):
     path.write_text(json.dumps(summary))
     with pytest.raises(DatasheetError, match="gain_change_db"):
         read_model_sweep(tmp_path / "data")
+
+
+def test_changes_since_names_the_changed_inputs(tmp_path):
+    def run(*arguments):
+        subprocess.run(["git", "-C", str(tmp_path), *arguments], check=True, capture_output=True)
+
+    run("init", "-q")
+    run("config", "user.email", "test@example.invalid")
+    run("config", "user.name", "test")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "a.spice").write_text("* a\n")
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "note.md").write_text("note\n")
+    run("add", "-A")
+    run("commit", "-qm", "first")
+    first = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"], capture_output=True,
+                           text=True, check=True).stdout.strip()
+    (tmp_path / "doc" / "note.md").write_text("another note\n")
+    run("commit", "-qam", "a note only")
+    assert f"are those of commit {first}" in changes_since(first, tmp_path)
+    (tmp_path / "cells" / "a.spice").write_text("* a, changed\n")
+    run("commit", "-qam", "a cell")
+    assert changes_since(first, tmp_path).endswith(f"changed after commit {first}: cells/a.spice.")
+    with pytest.raises(DatasheetError, match="cannot compare"):
+        changes_since("0000000", tmp_path)
