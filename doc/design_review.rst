@@ -576,11 +576,14 @@ figures in the right-hand column are from later runs of this checkout.
    * - T6
      - Conversion gain has little margin at the crossings: ff at 1.62 V and
        -40 C 3.75 dB, ss with res and cap low 3.81 dB, against the 3 dB
-       limit.
+       limit (reviewer's schematic runs).
      - low
      - None; these points are outside the locked corners and above the
        limit.
-     - ``make crossings`` (doc/crossings.md).
+     - ``make crossings`` on the extracted core (doc/crossings.md): ss with
+       res and cap low at 1.62 V and -40 C reads 3.30 dB and an IIP3 of
+       -0.19 dBm, both met with little to spare; ff with res and cap high
+       6.43 dB.
    * - T7
      - The README and the datasheet's conditions named the old match
        (3.3 nH) and the old sizes.

@@ -222,7 +222,8 @@ packages (and ngspice from Debian if it is missing) and runs `make test`.
 ## Run time
 
 CPU time of one run of each bench at tt, measured with `signoff sim` on this
-machine while other runs shared its cores:
+machine while other runs shared its cores, on the circuit before the gain
+partition (the benches are the same; the times were not measured again):
 
 | Bench | Netlist | What it runs | CPU time |
 |---|---|---|---|
@@ -236,10 +237,11 @@ machine while other runs shared its cores:
 | mgtr | schematic | two 300 ns two-tone transients | 67 s |
 
 A whole `signoff run` holds 5 mix, 13 iip3 (eight of them mismatch seeds),
-1 mgtr, 5 s11, 3 spread, 1 noise, 5 lo_port, 2 tolerance and 1 model runs,
-and the faults check repeats the rows that the two circuit faults must fail. The model
-bench (the mixer's two-tone, the held-LO fit and the model's two-tone) took
-about 230 s of CPU at tt. The CI run on a clean clone with an empty HOME
-(`.ci/run`, pytest and both configurations) took 19.6 minutes of wall time and
-78 CPU minutes on this machine's eight cores; the faults check, which starts
-after the rows, adds about 4 minutes of it.
+1 mgtr, 5 s11, 3 spread, 1 noise, 5 lo_port, 5 if_pole, 3 tolerance and 1
+model runs, and the faults check repeats the rows that the two circuit faults
+must fail. The recorded run of commit 24c60a3 took 1344 s of wall time for
+its rows and 265 s for the faults, while a code scan of three runs at a time
+shared the eight cores. The last CI run timed here (`.ci/run` on a clean
+clone with an empty HOME, pytest and both configurations) was on the circuit
+before the gain partition: 19.6 minutes of wall time and 78 CPU minutes on
+the eight cores. This circuit adds a third tolerance run (ss_hot).

@@ -7,23 +7,24 @@ A row that the specification holds at some corners only is printed but not judge
 
 | Block | Bench | Corner | Point | Figures | Rows |
 |---|---|---|---|---|---|
-| hodmix_gm | gm_block | ss_cold | ss, 1.62 V, -40 C | i_mt_p_ua 517.9, i_at_p_ua 2.79, i_mt_n_ua 517.9, i_at_n_ua 2.79, fold_p_v 0.9648, s11_max_db -16.49, ga_follow_min 0.9759 | no row on this bench |
-| hodmix_gm | gm_block | ff_hot, vdd=1.62 | ff, 1.62 V, 125 C | i_mt_p_ua 987.8, i_at_p_ua 100.3, i_mt_n_ua 987.8, i_at_n_ua 100.3, fold_p_v 0.5522, s11_max_db -18.83, ga_follow_min 0.9623 | no row on this bench |
-| hodmix_bias | bias_block | ss_cold | ss, 1.62 V, -40 C | vbm 0.9246, vba 0.6781, vbp 0.2815, vbc 0.1781, vbn 0.7925, vbl 0.2028, i_mt 0.0005927, i_at 1.941e-05, i_fold 0.001383, i_bleed 0.0002299, i_switch 0.000771, i_switch_n 0.000771, branch_ref 1.554e-05, branch_fold 8.765e-05, branch_casc 5.806e-05, branch_main 0.0002496, branch_bleed 3.973e-05, branch_aux 1.885e-05, branch_lo 7.049e-05, vsd_fold 0.26, vdsat_fold 0.2142, casc_margin 0.3694, fold_limit 1.019, i_supply 0.0005399, p_supply 0.0008747, vba_aux_off 3.057e-09, i_at_aux_off 3.148e-15 | no row on this bench |
-| hodmix_bias | bias_block | ff_hot, vdd=1.62 | ff, 1.62 V, 125 C | vbm 0.8935, vba 0.5212, vbp 0.4554, vbc 0.2842, vbn 0.7747, vbl 0.3813, i_mt 0.001042, i_at 3.626e-05, i_fold 0.002425, i_bleed 0.0003998, i_switch 0.001347, i_switch_n 0.001347, branch_ref 2.653e-05, branch_fold 0.0001535, branch_casc 0.0001012, branch_main 0.0004357, branch_bleed 6.991e-05, branch_aux 3.29e-05, branch_lo 0.0001313, vsd_fold 0.4375, vdsat_fold 0.3435, casc_margin 0.05872, fold_limit 0.7087, i_supply 0.0009511, p_supply 0.001541, vba_aux_off 1.984e-07, i_at_aux_off 3.969e-09 | no row on this bench |
-| hodmix_lobuf | lobuf_block | ss_cold | ss, 1.62 V, -40 C | t_lop_r 2.01e-08, t_lop_f 2.031e-08, t_lon_r 2.031e-08, t_lon_f 2.01e-08, t_p_r 2.02e-08, t_p_f 2.041e-08, t_p_r2 2.061e-08, t_n_r 2.041e-08, t_n_f 2.02e-08, t_n_f2 2.061e-08, t_x_r 2.02e-08, t_x_f 2.041e-08, v_x_r 0.8522, p10_r 2.017e-08, p90_r 2.025e-08, p90_f 2.038e-08, p10_f 2.045e-08, n10_r 2.037e-08, n90_r 2.046e-08, n90_f 2.017e-08, n10_f 2.024e-08, measures_failed 0, power_mw 2.511, rise_p_ps 86.98, fall_p_ps 67.47, rise_n_ps 86.86, fall_n_ps 67.77, edge_max_ps 86.98, lo_swing_pct 100.8, duty_p_pct 50.98, duty_n_pct 49.04, cross_offset_ps 0.21, cross_level_pct 52.61, skew_ps 0.15, delay_ps 96.08, gate_pp_p_v 1.492, gate_pp_n_v 1.492, gate_pp_v 1.492, gate_mid_p_mv 8.292, gate_mid_n_mv 0.0065, gate_start_max_v 1.82, gate_start_min_v -0.9535, settle_ns 21.31, gate_kick_p_mv 660.2, gate_kick_n_mv -657.9 | no row on this bench |
-| hodmix_lobuf | lobuf_block | ff_hot, vdd=1.62 | ff, 1.62 V, 125 C | t_lop_r 2.01e-08, t_lop_f 2.031e-08, t_lon_r 2.031e-08, t_lon_f 2.01e-08, t_p_r 2.019e-08, t_p_f 2.039e-08, t_p_r2 2.06e-08, t_n_r 2.039e-08, t_n_f 2.019e-08, t_n_f2 2.06e-08, t_x_r 2.019e-08, t_x_f 2.039e-08, v_x_r 0.7745, p10_r 2.016e-08, p90_r 2.023e-08, p90_f 2.036e-08, p10_f 2.044e-08, n10_r 2.036e-08, n90_r 2.044e-08, n90_f 2.016e-08, n10_f 2.024e-08, measures_failed 0, power_mw 2.959, rise_p_ps 72.76, fall_p_ps 80.78, rise_n_ps 72.77, fall_n_ps 80.82, edge_max_ps 80.82, lo_swing_pct 101.6, duty_p_pct 49.18, duty_n_pct 50.82, cross_offset_ps 0.19, cross_level_pct 47.81, skew_ps 0.03, delay_ps 85.79, gate_pp_p_v 1.421, gate_pp_n_v 1.421, gate_pp_v 1.421, gate_mid_p_mv 23.97, gate_mid_n_mv 23.08, gate_start_max_v 1.8, gate_start_min_v -0.8493, settle_ns 14.34, gate_kick_p_mv 638.7, gate_kick_n_mv -591.1 | no row on this bench |
-| hodmix_core (in the mixer) | mix | ss_cold | ss, 1.62 V, -40 C | cg_db 7.027, power_mw 8.122, cascode_margin_v 0.1749, fold_v 0.8751 | downconversion_typical 7.027 dB (at least 3), not held here (tt only); conversion_gain 7.027 dB (at least 3), met; power 8.122 mW (at most 12), not held here (tt only); fold_cascode_margin 0.1749 V (at least 0.15), met |
-| hodmix_core (in the mixer) | mix | ff_hot, vdd=1.62 | ff, 1.62 V, 125 C | cg_db 4.291, power_mw 12.52, cascode_margin_v -0.05468, fold_v 0.7966 | downconversion_typical 4.291 dB (at least 3), not held here (tt only); conversion_gain 4.291 dB (at least 3), met; power 12.52 mW (at most 12), not held here (tt only); fold_cascode_margin -0.05468 V (at least 0.15), missed |
-| hodmix | mix | ss_rcl | ss transistors, res and cap low, 1.62 V, -40 C | cg_db 3.809, power_mw 8.096, cascode_margin_v 0.1472, fold_v 0.913 | downconversion_typical 3.809 dB (at least 3), not held here (tt only); conversion_gain 3.809 dB (at least 3), met; power 8.096 mW (at most 12), not held here (tt only); fold_cascode_margin 0.1472 V (at least 0.15), missed |
-| hodmix | iip3 | ss_rcl | ss transistors, res and cap low, 1.62 V, -40 C | isw_ma 0.7666 | iip3 3.528 dBm (at least -2), met; iip3_stretch 3.528 dBm (at least 5), missed |
-| hodmix | s11 | ss_rcl | ss transistors, res and cap low, 1.62 V, -40 C | s11_max_db -26.4, s11_center_db -28.63 | s11 -26.4 dB (at most -8), met |
-| hodmix | mix | ff_rch | ff transistors, res and cap high, 1.98 V, 125 C | cg_db 6.138, power_mw 16.76, cascode_margin_v 0.1827, fold_v 0.8217 | downconversion_typical 6.138 dB (at least 3), not held here (tt only); conversion_gain 6.138 dB (at least 3), met; power 16.76 mW (at most 12), not held here (tt only); fold_cascode_margin 0.1827 V (at least 0.15), met |
-| hodmix | iip3 | ff_rch | ff transistors, res and cap high, 1.98 V, 125 C | isw_ma 1.332 | iip3 5.205 dBm (at least -2), met; iip3_stretch 5.205 dBm (at least 5), met |
-| hodmix | s11 | ff_rch | ff transistors, res and cap high, 1.98 V, 125 C | s11_max_db -14.57, s11_center_db -14.82 | s11 -14.57 dB (at most -8), met |
+| hodmix_gm | gm_block | ss_cold | ss, 1.62 V, -40 C | i_mt_p_ua 251.4, i_at_p_ua 7.177, i_mt_n_ua 251.4, i_at_n_ua 7.177, fold_p_v 0.8733, fold_n_v 0.8733, s11_max_db -11.89, ga_follow_min 0.9897 | no row on this bench |
+| hodmix_gm | gm_block | ff_hot, vdd=1.62 | ff, 1.62 V, 125 C | i_mt_p_ua 404.7, i_at_p_ua 16.62, i_mt_n_ua 404.7, i_at_n_ua 16.62, fold_p_v 0.6967, fold_n_v 0.6967, s11_max_db -7.639, ga_follow_min 0.9865 | no row on this bench |
+| hodmix_bias | bias_block | ss_cold | ss, 1.62 V, -40 C | vbm 0.9279, vba 0.6738, vbp 0.3511, vbc 0.2843, vbn 0.7941, vbl 0.1842, i_mt 0.0002425, i_at 6.702e-06, i_fold 0.001209, i_bleed 0.0005476, i_switch 0.0009598, i_switch_n 0.0009598, branch_ref 1.554e-05, branch_fold 8.849e-05, branch_casc 5.957e-05, branch_main 0.0001269, branch_bleed 4.053e-05, branch_aux 2.087e-05, branch_lo 8.433e-05, vsd_fold 0.173, vdsat_fold 0.1589, casc_margin 0.456, fold_limit 1.106, i_supply 0.0004362, p_supply 0.0007067, vba_aux_off 5.808e-09, i_at_aux_off 1.213e-15 | no row on this bench |
+| hodmix_bias | bias_block | ff_hot, vdd=1.62 | ff, 1.62 V, 125 C | vbm 0.8949, vba 0.5371, vbp 0.5704, vbc 0.4302, vbn 0.7771, vbl 0.3524, i_mt 0.0004233, i_at 1.829e-05, i_fold 0.002146, i_bleed 0.0009483, i_switch 0.001704, i_switch_n 0.001704, branch_ref 2.653e-05, branch_fold 0.0001549, branch_casc 0.0001039, branch_main 0.0002223, branch_bleed 7.111e-05, branch_aux 4.175e-05, branch_lo 0.0001479, vsd_fold 0.3248, vdsat_fold 0.2546, casc_margin 0.1662, fold_limit 0.8162, i_supply 0.0007683, p_supply 0.001245, vba_aux_off 2.473e-07, i_at_aux_off 1.565e-09 | no row on this bench |
+| hodmix_lobuf | lobuf_block | ss_cold | ss, 1.62 V, -40 C | t_lop_r 2.01e-08, t_lop_f 2.031e-08, t_lon_r 2.031e-08, t_lon_f 2.01e-08, t_p_r 2.019e-08, t_p_f 2.04e-08, t_p_r2 2.06e-08, t_n_r 2.039e-08, t_n_f 2.02e-08, t_n_f2 2.061e-08, t_x_r 2.019e-08, t_x_f 2.04e-08, v_x_r 0.9183, p10_r 2.016e-08, p90_r 2.023e-08, p90_f 2.037e-08, p10_f 2.043e-08, n10_r 2.037e-08, n90_r 2.044e-08, n90_f 2.016e-08, n10_f 2.023e-08, gp10_r 2.016e-08, gp90_r 2.022e-08, gp90_f 2.037e-08, gp10_f 2.043e-08, gn10_r 2.037e-08, gn90_r 2.043e-08, gn90_f 2.017e-08, gn10_f 2.022e-08, gp40_r 2.018e-08, gp60_r 2.019e-08, gp60_f 2.04e-08, gp40_f 2.041e-08, gn40_r 2.039e-08, gn60_r 2.04e-08, gn60_f 2.019e-08, gn40_f 2.02e-08, measures_failed 0, power_mw 2.948, rise_p_ps 69.96, fall_p_ps 66.43, rise_n_ps 69.89, fall_n_ps 66.48, edge_max_ps 69.96, gate_rise_p_ps 57.33, gate_fall_p_ps 55.95, gate_rise_n_ps 57.4, gate_fall_n_ps 56.08, gate_edge_max_ps 57.4, lo_swing_pct 93.31, duty_p_pct 52, duty_n_pct 48, cross_offset_ps 0.065, cross_level_pct 56.69, skew_ps 0.06, delay_ps 86.51, gate_pp_p_v 1.418, gate_pp_n_v 1.418, gate_pp_v 1.418, gate_mid_p_mv -19.1, gate_mid_n_mv -26, gate_start_max_v 1.794, gate_start_min_v -0.9352, gate_slew_min_v_ns 25.07, in_over_mv 1.968, mid_over_mv -3.244, out_over_mv -20.63, settle_ns 20.49, gate_kick_p_mv 674.7, gate_kick_n_mv -636.8 | no row on this bench |
+| hodmix_lobuf | lobuf_block | ff_hot, vdd=1.62 | ff, 1.62 V, 125 C | t_lop_r 2.01e-08, t_lop_f 2.031e-08, t_lon_r 2.031e-08, t_lon_f 2.01e-08, t_p_r 2.018e-08, t_p_f 2.038e-08, t_p_r2 2.059e-08, t_n_r 2.038e-08, t_n_f 2.018e-08, t_n_f2 2.059e-08, t_x_r 2.018e-08, t_x_f 2.038e-08, v_x_r 0.7581, p10_r 2.015e-08, p90_r 2.021e-08, p90_f 2.036e-08, p10_f 2.042e-08, n10_r 2.036e-08, n90_r 2.042e-08, n90_f 2.015e-08, n10_f 2.021e-08, gp10_r 2.015e-08, gp90_r 2.021e-08, gp90_f 2.036e-08, gp10_f 2.041e-08, gn10_r 2.036e-08, gn90_r 2.041e-08, gn90_f 2.015e-08, gn10_f 2.021e-08, gp40_r 2.017e-08, gp60_r 2.018e-08, gp60_f 2.037e-08, gp40_f 2.038e-08, gn40_r 2.038e-08, gn60_r 2.039e-08, gn60_f 2.017e-08, gn40_f 2.018e-08, measures_failed 0, power_mw 3.588, rise_p_ps 61.33, fall_p_ps 62.41, rise_n_ps 61.34, fall_n_ps 62.43, edge_max_ps 62.43, gate_rise_p_ps 51.72, gate_fall_p_ps 53, gate_rise_n_ps 51.75, gate_fall_n_ps 53, gate_edge_max_ps 53, lo_swing_pct 94.31, duty_p_pct 49.12, duty_n_pct 50.88, cross_offset_ps 0.185, cross_level_pct 46.8, skew_ps 0.01, delay_ps 75.67, gate_pp_p_v 1.368, gate_pp_n_v 1.368, gate_pp_v 1.368, gate_mid_p_mv 13.76, gate_mid_n_mv 13.18, gate_start_max_v 1.758, gate_start_min_v -0.843, gate_slew_min_v_ns 24.62, in_over_mv 0.1985, mid_over_mv 0.759, out_over_mv -7.089, settle_ns 13.52, gate_kick_p_mv 623.3, gate_kick_n_mv -598.4 | no row on this bench |
+| hodmix_core (in the mixer) | mix | ss_cold | ss, 1.62 V, -40 C | cg_db 6.36, power_mw 7.711, cascode_margin_v 0.1588, fold_v 0.9164 | downconversion_typical 6.36 dB (at least 3), not held here (tt only); conversion_gain 6.36 dB (at least 3), met; power 7.711 mW (at most 12), not held here (tt only); fold_cascode_margin 0.1588 V (at least 0.15), met |
+| hodmix_core (in the mixer) | mix | ff_hot, vdd=1.62 | ff, 1.62 V, 125 C | cg_db 4.402, power_mw 11.91, cascode_margin_v -0.04158, fold_v 0.8727 | downconversion_typical 4.402 dB (at least 3), not held here (tt only); conversion_gain 4.402 dB (at least 3), met; power 11.91 mW (at most 12), not held here (tt only); fold_cascode_margin -0.04158 V (at least 0.15), missed |
+| hodmix | mix | ss_rcl | ss transistors, res and cap low, 1.62 V, -40 C | cg_db 3.302, power_mw 7.827, cascode_margin_v 0.1248, fold_v 0.961 | downconversion_typical 3.302 dB (at least 3), not held here (tt only); conversion_gain 3.302 dB (at least 3), met; power 7.827 mW (at most 12), not held here (tt only); fold_cascode_margin 0.1248 V (at least 0.15), missed |
+| hodmix | iip3 | ss_rcl | ss transistors, res and cap low, 1.62 V, -40 C | isw_ma 0.9298 | iip3 -0.188 dBm (at least -2), met; iip3_stretch -0.188 dBm (at least 5), missed |
+| hodmix | s11 | ss_rcl | ss transistors, res and cap low, 1.62 V, -40 C | s11_max_db -15.71, s11_center_db -17.4 | s11 -15.71 dB (at most -8), met |
+| hodmix | mix | ff_rch | ff transistors, res and cap high, 1.98 V, 125 C | cg_db 6.429, power_mw 16, cascode_margin_v 0.2079, fold_v 0.8915 | downconversion_typical 6.429 dB (at least 3), not held here (tt only); conversion_gain 6.429 dB (at least 3), met; power 16 mW (at most 12), not held here (tt only); fold_cascode_margin 0.2079 V (at least 0.15), met |
+| hodmix | iip3 | ff_rch | ff transistors, res and cap high, 1.98 V, 125 C | isw_ma 1.721 | iip3 2.352 dBm (at least -2), met; iip3_stretch 2.352 dBm (at least 5), missed |
+| hodmix | s11 | ff_rch | ff transistors, res and cap high, 1.98 V, 125 C | s11_max_db -16.1, s11_center_db -17.67 | s11 -16.1 dB (at most -8), met |
 
 Rows missed at these crossings:
 
-- fold_cascode_margin -0.05468 V (at least 0.15) with mix at ff, 1.62 V, 125 C
-- fold_cascode_margin 0.1472 V (at least 0.15) with mix at ss transistors, res and cap low, 1.62 V, -40 C
-- iip3_stretch 3.528 dBm (at least 5) with iip3 at ss transistors, res and cap low, 1.62 V, -40 C
+- fold_cascode_margin -0.04158 V (at least 0.15) with mix at ff, 1.62 V, 125 C
+- fold_cascode_margin 0.1248 V (at least 0.15) with mix at ss transistors, res and cap low, 1.62 V, -40 C
+- iip3_stretch -0.188 dBm (at least 5) with iip3 at ss transistors, res and cap low, 1.62 V, -40 C
+- iip3_stretch 2.352 dBm (at least 5) with iip3 at ff transistors, res and cap high, 1.98 V, 125 C
