@@ -9,7 +9,7 @@ Hodmix is a 2.4 GHz double-balanced down-conversion mixer IP on SKY130 for the r
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| rfp, rfn | input | RF, 2.40 to 2.48 GHz, after the lumped match (series Lm near 3.3 nH); DC-blocked inside |
+| rfp, rfn | input | RF, 2.40 to 2.48 GHz, after the lumped match (series Lm of 8.2 nH, Q 10, outside the IP); DC-blocked inside |
 | lop, lon | input | complementary rail-to-rail LO, 2.40 to 2.48 GHz |
 | ifp, ifn | output | differential IF up to 100 MHz, common mode near 0.35 V at 27 C, 2 pF load each |
 | ibias | input | reference current sunk by the IP, 20 uA at 27 C, proportional to absolute temperature |
@@ -26,37 +26,39 @@ The figures below hold under these conditions, which every testbench applies.
 | Temperature | -40 to 125 C | |
 | Reference ibias | 20 uA at 27 C, proportional to absolute temperature, sunk by the IP | see below |
 | LO drive | complementary rail-to-rail square wave on lop and lon, 2.40 to 2.48 GHz, from 50 ohm or less on each pin, 40 ps edges | see below |
-| RF drive | 50 ohm on each of rfp and rfn through a series 3.3 nH inductor of Q 10 | the match is outside the IP |
+| RF drive | 50 ohm on each of rfp and rfn through a series 8.2 nH inductor of Q 10 | the match is outside the IP |
 | Shift code shift2, shift1, shift0 | 100 | static; each step moves vba by about 10 mV |
 | aux_en | high | low holds the auxiliary gates at vss |
 | IF load | 2 pF from each of ifp and ifn to vss | the next stage |
 
-The reference current must be accurate on the high side. With ibias 10 % high, the fold cascode margin at ff_hot falls from 0.174 V to 0.123 V, so its 0.15 V row fails from about +4.7 %. At tt the power rises by 0.077 mW per % of ibias and passes its 12 mW limit from about +4.7 % as well. These sensitivities come from the design review's mix runs at 1.0 and 1.1 times ibias (doc/design_review.rst, section "Review of the changed bias and LO plan", row R2). The effect of a low reference on the rows was not run.
+The reference current must be accurate. The mix bench on the extracted core at 0.95, 1 and 1.05 times ibias (`signoff sim signoff/hodmix.toml mix --at ibias_scale=...`, commit e0c1660) gives a power at tt of 10.93, 11.27 and 11.61 mW, within the 12 mW limit at +5 %, and a fold cascode margin at ss_cold of 0.177, 0.159 and 0.141 V and at ff_hot of 0.209, 0.185 and 0.162 V. The margin's 0.15 V row therefore holds at ss_cold only up to about +2.5 % of ibias. Conversion gain moves by about 0.04 dB per % of ibias. Other rows were not run off the nominal reference.
 
-The 1.98 V rating of the LO buffer holds for the drive above, with no skew between lop and lon. With lon 10 ps late at ff_cold a stage-1 output reaches 2.013 V, and both switch gates stay above vbl for about 21 ps per crossing. With a 300 ohm source the stage-1 gate reaches 2.001 V and the pin 2.029 V (row R5). Skews between 0 and 10 ps and sources between 50 and 300 ohm were not run. The lop pin shows a negative real input impedance at 2.44 GHz (-52 to -240 ohm at ff_cold, -122 to -350 ohm at tt), which a 50 ohm source keeps stable with a reflection of 1.001 to 1.010, so the LO source must be 50 ohm or less (row R6). Stability with a divider of higher output impedance was not run.
+The 1.98 V rating of the LO buffer holds for the drive above: `make stress` at ff_cold, -40 C and 1.98 V on the schematic gives at most 1.9812 V across any pair of MOS terminals, the LO start included (doc/notes/device-voltages.md). Skew between lop and lon and sources above 50 ohm were run only on an earlier buffer (doc/design_review.rst, section "Review of the changed bias and LO plan", row R5) and not on this one. The real part of the input impedance at lop and lon from 2.3 to 2.6 GHz is at least 289 ohm (ff_cold, row lo_input_passive, the worse of small signal at the inverters' switching point and the LO fundamental with the LO running), so a passive LO source of any impedance cannot make the port oscillate.
 
 ## Performance
 
-Every figure in this table is from the signoff run of commit 8aa0da0 on 2026-12-24 (signoff run signoff/hodmix.toml on a clean clone with an empty HOME), with the shift code at 100 and aux_en high. Mismatch rows use eight fixed seeds at tt. "Extracted core" means the whole mixer with the extracted hodmix_core (capacitance only) and the schematics of hodmix_load, hodmix_bias and hodmix_lobuf. A stretch row gates nothing.
+Every figure in this table is from the signoff run of commit 24c60a3 on 2026-12-24 (signoff run signoff/hodmix.toml on a clean clone, HOME set), with the shift code at 100 and aux_en high. Mismatch rows use eight fixed seeds at tt. "Extracted core" means the whole mixer with the extracted hodmix_core (capacitance only) and the schematics of hodmix_load, hodmix_bias and hodmix_lobuf. A stretch row gates nothing. This datasheet was generated at commit 5aaf1be. Of the files that the run reads or that sit beside them (cells, benches, layout, model, signoff/hodmix.toml, signoff/hodmix.limits.toml, signoff/hodmix_core.toml, tests/faults, hodmix/iip3.py, hodmix/model.py, hodmix/noise.py), these changed after commit 24c60a3: benches/gm_tb.sp.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `downconversion_typical` | at least 3 dB | 6.30 |  |  |  |  | 6.30 dB (tt) | mix | extracted core | met |
-| `conversion_gain` | at least 3 dB | 6.30 | 7.03 | 4.82 | 4.68 | 5.00 | 4.68 dB (ff_cold) | mix | extracted core | met |
-| `iip3` | at least -2 dBm | +6.34 | +4.05 | +4.31 | +2.18 | +7.46 | +2.18 dBm (ff_cold) | iip3 | extracted core | met |
-| `iip3_mismatch` | at least -2 dBm | +5.87 to +6.97 (8 seeds) |  |  |  |  | +5.87 dBm (tt sample 4) | iip3 | extracted core | met |
-| `mgtr_iip3_gain` | at least 6 dB | 2.35 |  |  |  |  | 2.35 dB (tt) | mgtr | schematic | missed, open in signoff/pending |
-| `iip3_stretch` | at least 5 dBm | +6.34 | +4.05 | +4.31 | +2.18 | +7.46 | +2.18 dBm (ff_cold) | iip3 | extracted core | missed (stretch) |
-| `s11` | at most -8 dB | -18.89 | -16.06 | -14.69 | -26.41 | -22.11 | -14.69 dB (ss_hot) | s11 | extracted core | met |
-| `cg_spread` | at most 3 dB | 1.43 |  | 2.50 | 0.75 |  | 2.50 dB (ss_hot) | spread | extracted core | met |
-| `power` | at most 12 mW | 11.64 |  |  |  |  | 11.64 mW (tt) | mix | extracted core | met |
-| `nf_dsb` | at most 14 dB | 16.83 |  |  |  |  | 16.83 dB (tt) | noise | extracted core | missed (stretch) |
-| `model_iip3_agreement` | at most 1.5 dB | 0.53 |  |  |  |  | 0.53 dB (tt) | model | model, fitted to the extracted core | met |
-| `core_area` | reported |  |  |  |  |  | 17,087 um2 (the bounding box of hodmix_core) | layout | layout | reported |
-| `model_iip3` | at least -2 dBm | +6.87 |  |  |  |  | +6.87 dBm (tt) | model | model, fitted to the extracted core | met |
-| `fold_cascode_margin` | at least 0.15 V | 0.238 | 0.175 | -0.108 | 0.558 | 0.174 | -0.108 V (ss_hot) | mix | extracted core | missed, open in signoff/pending |
-| `switch_current_mismatch` | at most 0.04 mA | 0.0385 (sigma of 8 samples) |  |  |  |  | 0.0385 mA (tt, sigma of 8 samples) | iip3 | extracted core | met |
-| `iip3_solver_agreement` | at most 0.5 dB | 0.05 |  |  | 0.10 |  | 0.10 dB (ff_cold) | tolerance | extracted core | met |
+| `downconversion_typical` | at least 3 dB | 6.02 |  |  |  |  | 6.02 dB (tt) | mix | extracted core | met |
+| `conversion_gain` | at least 3 dB | 6.02 | 6.36 | 5.17 | 4.43 | 5.13 | 4.43 dB (ff_cold) | mix | extracted core | met |
+| `iip3` | at least -2 dBm | +6.59 | +2.50 | +0.44 | +2.69 | +6.27 | +0.44 dBm (ss_hot) | iip3 | extracted core | met |
+| `iip3_mismatch` | at least -2 dBm | +2.80 to +6.68 (8 seeds) |  |  |  |  | +2.80 dBm (tt sample 1) | iip3 | extracted core | met |
+| `mgtr_iip3_gain` | at least 6 dB | 7.63 |  |  |  |  | 7.63 dB (tt) | mgtr | schematic | met |
+| `iip3_stretch` | at least 5 dBm | +6.59 | +2.50 | +0.44 | +2.69 | +6.27 | +0.44 dBm (ss_hot) | iip3 | extracted core | missed (stretch) |
+| `s11` | at most -8 dB | -21.73 | -17.23 | -16.35 | -15.90 | -15.54 | -15.54 dB (ff_hot) | s11 | extracted core | met |
+| `cg_spread` | at most 3 dB | 0.71 |  | 1.60 | 1.44 |  | 1.60 dB (ss_hot) | spread | extracted core | met |
+| `power` | at most 12 mW | 11.27 |  |  |  |  | 11.27 mW (tt) | mix | extracted core | met |
+| `nf_dsb` | at most 14 dB | 20.09 |  |  |  |  | 20.09 dB (tt) | noise | extracted core | missed (stretch) |
+| `model_iip3_agreement` | at most 1.5 dB | 0.22 |  |  |  |  | 0.22 dB (tt) | model | model, fitted to the extracted core | met |
+| `core_area` | reported |  |  |  |  |  | 21,480 um2 (the bounding box of hodmix_core) | layout | layout | reported |
+| `model_iip3` | at least -2 dBm | +6.81 |  |  |  |  | +6.81 dBm (tt) | model | model, fitted to the extracted core | met |
+| `fold_cascode_margin` | at least 0.15 V | 0.234 | 0.159 | -0.096 | 0.546 | 0.185 | -0.096 V (ss_hot) | mix | extracted core | missed, open in signoff/pending |
+| `switch_current_mismatch` | at most 0.04 mA | 0.0155 (sigma of 8 samples) |  |  |  |  | 0.0155 mA (tt, sigma of 8 samples) | iip3 | extracted core | met |
+| `iip3_solver_agreement` | at most 0.5 dB | 0.05 |  | 0.02 | 0.06 |  | 0.06 dB (ff_cold) | tolerance | extracted core | met |
+| `lo_input_passive` | at least 0 ohm | 354.1 | 295.1 | 425.5 | 288.9 | 305 | 288.9 ohm (ff_cold) | lo_port | extracted core | met |
+| `if_pole` | at least 100 MHz | 120.8 | 109 | 103.1 | 148.3 | 135.4 | 103.1 MHz (ss_hot) | if_pole | extracted core | met |
 
 The rows measure the following.
 
@@ -78,6 +80,8 @@ The rows measure the following.
 | `fold_cascode_margin` | Fold cascode V_SD above its saturation voltage, worst instant of the mix window |
 | `switch_current_mismatch` | Sigma of the switch current (mean of both sides, read at the IF loads) over the mismatch seeds |
 | `iip3_solver_agreement` | IM3 products of the iip3 run against a run at half the time step and a tenth of reltol |
+| `lo_input_passive` | Smallest real part of the LO input impedance at lop and lon, 2.3 to 2.6 GHz, worse of .ac at the switching point and the LO fundamental in a transient |
+| `if_pole` | Pole of the differential IF load, switches held static, 2 pF on each output |
 
 ## Curves
 
@@ -85,38 +89,38 @@ The rows measure the following.
 
 ![IIP3 at each corner](datasheet/iip3_corners.png)
 
-IIP3 at the five corners and over the eight mismatch seeds at tt, from the iip3 bench of the signoff run of commit 8aa0da0 on 2026-12-24 (signoff run signoff/hodmix.toml on a clean clone with an empty HOME), on the extracted core. The worst corner is ff_cold at +2.18 dBm.
+IIP3 at the five corners and over the eight mismatch seeds at tt, from the iip3 bench of the signoff run of commit 24c60a3 on 2026-12-24 (signoff run signoff/hodmix.toml on a clean clone, HOME set), on the extracted core. The worst corner is ss_hot at +0.44 dBm.
 
 ### IIP3 against the shift code
 
 ![IIP3 against the shift code at tt](datasheet/iip3_code.png)
 
-IIP3 at tt for each shift code, and with aux_en low at the default code, from the iip3 bench (`make curve-iip3` at commit e9841a2) on the whole mixer, extracted hodmix_core (capacitance only), schematics of hodmix_load, hodmix_bias, hodmix_lobuf. The vba labels are the mean of vba over the second window of each run.
+IIP3 at tt for each shift code, and with aux_en low at the default code, from the iip3 bench (`make curve-iip3` at commit 6c4fbe5) on the whole mixer, extracted hodmix_core (capacitance only), schematics of hodmix_load, hodmix_bias, hodmix_lobuf. The vba labels are the mean of vba over the second window of each run.
 
-IIP3 peaks inside the code range, at code 010 (+6.54 dBm), and falls on both sides of it. Over the eight codes it spans +5.50 to +6.54 dBm, so every code meets the -2 dBm limit at tt. At the default code 100 IIP3 is +6.34 dBm, and with the auxiliary gates at vss it is +3.47 dBm, a step of 2.87 dB on the extracted core.
+IIP3 peaks inside the code range, at code 100 (+6.59 dBm), and falls on both sides of it. Over the eight codes it spans +3.85 to +6.59 dBm, so every code meets the -2 dBm limit at tt. At the default code 100 IIP3 is +6.59 dBm, and with the auxiliary gates at vss it is -1.09 dBm, a step of 7.68 dB on the extracted core.
 
-We compare this curve with the measured IIP3 against the auxiliary gate bias in "Low-Power and High-Linearity Mixer Adopting Derivative Cancellation by Complex Transconductance Equivalent Circuit", master's thesis, section 4.3.2, Figure 4.25. The text copy that we have does not carry the figure's points, so the shapes can be compared in words only. The text states that IIP3 varies with that bias, its section 4.3.1 gives the MGTR condition as a shift of 0.21 V, and Figure 4.24 shows that grounding the auxiliary gates costs more than 7 dB. Derivative cancellation predicts a peak at the bias where the g_m'' of the two transistors cancel, falling on either side. Our curve shows such a peak within its 72 mV range of vba. Our step against grounded auxiliary gates, 2.87 dB, is well short of the thesis's. The note on the MGTR step (doc/notes/mgtr-step.md) gives the reason: the IM3 of the quad and IF side sits only about 2 dB above that of the main transistor alone, so the whole mixer shows little of the stage's own step.
+We compare this curve with the measured IIP3 against the auxiliary gate bias in "Low-Power and High-Linearity Mixer Adopting Derivative Cancellation by Complex Transconductance Equivalent Circuit", master's thesis, section 4.3.2, Figure 4.25. The text copy that we have does not carry the figure's points, so the shapes can be compared in words only. The text states that IIP3 varies with that bias, its section 4.3.1 gives the MGTR condition as a shift of 0.21 V, and Figure 4.24 shows that grounding the auxiliary gates costs more than 7 dB. Derivative cancellation predicts a peak at the bias where the g_m'' of the two transistors cancel, falling on either side. Our curve shows such a peak within its 76 mV range of vba. Our step against grounded auxiliary gates, 7.68 dB, is as large as the thesis's.
 
 ### Conversion gain against temperature
 
 ![Conversion gain against temperature](datasheet/gain_temperature.png)
 
-Conversion gain at tt from the mix bench at each temperature and supply (`make curve-gain` at commit a266b8b) on the whole mixer, extracted hodmix_core (capacitance only), schematics of hodmix_load, hodmix_bias, hodmix_lobuf. The gain spans 4.81 to 6.45 dB. Over these 15 points the gain spreads by 1.64 dB, and over the four extreme points of supply and temperature, which the spread bench runs, by 1.43 dB. The same runs give the fold cascode margin, which misses the 0.15 V of its row at 6 of the 15 points (0.099 V at 1.62 V and 27 C, -0.013 V at 1.62 V and 85 C, -0.081 V at 1.62 V and 125 C, 0.108 V at 1.80 V and 85 C, 0.020 V at 1.80 V and 125 C, 0.147 V at 1.98 V and 125 C). The locked corners do not hold tt at these supplies and temperatures, so signoff does not judge them.
+Conversion gain at tt from the mix bench at each temperature and supply (`make curve-gain` at commit 5942cd2) on the whole mixer, extracted hodmix_core (capacitance only), schematics of hodmix_load, hodmix_bias, hodmix_lobuf. The gain spans 5.20 to 6.23 dB. Over these 15 points the gain spreads by 1.03 dB, and over the four extreme points of supply and temperature, which the spread bench runs, by 0.71 dB. The same runs give the fold cascode margin, which misses the 0.15 V of its row at 6 of the 15 points (0.146 V at 1.62 V and 0 C, 0.095 V at 1.62 V and 27 C, -0.002 V at 1.62 V and 85 C, -0.062 V at 1.62 V and 125 C, 0.122 V at 1.80 V and 85 C, 0.049 V at 1.80 V and 125 C). The locked corners do not hold tt at these supplies and temperatures, so signoff does not judge them.
 
 ### Input match
 
 ![S11 from 2.30 to 2.60 GHz](datasheet/s11_sweep.png)
 
-S11 at the five corners from the s11_sweep bench (`make curve-s11` at commit b03b0b2) on the whole mixer, extracted hodmix_core (capacitance only), schematics of hodmix_load, hodmix_bias, hodmix_lobuf. The shaded band is 2.40 to 2.48 GHz, where the worst is -14.69 dB.
+S11 at the five corners from the s11_sweep bench (`make curve-s11` at commit 5942cd2) on the whole mixer, extracted hodmix_core (capacitance only), schematics of hodmix_load, hodmix_bias, hodmix_lobuf. The shaded band is 2.40 to 2.48 GHz, where the worst is -15.54 dB.
 
 ### Model power sweep
 
-![Model power sweep at tt and ff_cold](datasheet/model_sweep.png)
+![Model power sweep at tt and ss_hot](datasheet/model_sweep.png)
 
-These are model figures. They come from the Verilog-A model (polynomial transconductor, tanh LO commutation), not from transistors. The dotted lines are slopes of one and three through the extrapolated IIP3, and the dashed line marks the 1 dB compression point of a single tone. The model is a cubic, so its curves above the compression point say nothing of the transistors. Its agreement with the transistors is held at tt only, and at ff_cold the model reads higher than the transistors (doc/notes/model-fit.md). At tt the model gives an IIP3 of +6.84 dBm and a P1dB of +0.35 dBm. At ff_cold the model gives an IIP3 of +3.95 dBm and a P1dB of -2.96 dBm. The tt sweep is doc/data/sweep_tt.csv (generated by make sweep (python3 -m hodmix.sweep), Verilog-A model fitted at tt). The ff_cold sweep is doc/data/sweep_ff_cold.csv (generated by make sweep (python3 -m hodmix.sweep), Verilog-A model fitted at ff_cold).
+These are model figures. They come from the Verilog-A model (polynomial transconductor, tanh LO commutation), not from transistors. The dotted lines are slopes of one and three through the extrapolated IIP3, and a dashed line marks the 1 dB compression point of a single tone where there is one. The model is a cubic, so its curves at high power say nothing of the transistors. Its agreement with the transistors is held at tt only (doc/notes/model-fit.md). At ss_hot, where the model was fitted afresh, it reads 3.82 dB higher than the transistors' +0.44 dBm of the recorded run. At tt the model gives an IIP3 of +6.77 dBm, and its single-tone gain does not fall 1 dB up to +5.0 dBm: it changes by +4.15 dB there, because the fitted cubic term expands the gain rather than compressing it, so the model has no P1dB in the sweep. At ss_hot the model gives an IIP3 of +4.26 dBm, and its single-tone gain does not fall 1 dB up to +5.0 dBm: it changes by +6.60 dB there, because the fitted cubic term expands the gain rather than compressing it, so the model has no P1dB in the sweep. The tt sweep is doc/data/sweep_tt.csv (generated by make sweep (python3 -m hodmix.sweep) at commit d1c3c29, Verilog-A model fitted at tt to the extracted core). The ss_hot sweep is doc/data/sweep_ss_hot.csv (generated by make sweep (python3 -m hodmix.sweep) at commit d1c3c29, Verilog-A model fitted at ss_hot to the extracted core).
 
 ## Core layout
 
 ![hodmix_core layout](hodmix_core.png)
 
-The drawn hodmix_core (transconductor, fold sources and quad), from layout/hodmix_core.tcl through `make layout-png` (the picture as of commit a155a48). It covers 17,087 um2 in the signoff run of commit 8aa0da0 on 2026-12-24 (signoff run signoff/hodmix.toml on a clean clone with an empty HOME).
+The drawn hodmix_core (transconductor, fold sources and quad), from layout/hodmix_core.tcl through `make layout-png` (the picture as of commit ad0de48). It covers 21,480 um2 in the signoff run of commit 24c60a3 on 2026-12-24 (signoff run signoff/hodmix.toml on a clean clone, HOME set).
