@@ -27,7 +27,7 @@ schematics.
 | Cell | Contents |
 |---|---|
 | hodmix_gm | MT 8/0.15 (4 fingers) and AT 18/0.15 (9 fingers) per side, DC block of 3 x 1.8 pF, 0.36 pF shunt MIM, 650 ohm termination to vbm, AT gate coupled from the MT gate and biased from vba through 3.2 kohm |
-| hodmix_fold | PMOS fold source 560/0.5 under a 120/0.15 cascode, 1.29 mA a side reaching the switches at tt |
+| hodmix_fold | PMOS fold source 560/0.5 under a 120/0.15 cascode; 1.26 mA a side reaches the switches at tt (iip3 bench) |
 | hodmix_quad | four PMOS switches 50/0.15, 1 pF LO coupling, 3 kohm gate returns to vblp and vbln |
 | hodmix_load | 600 ohm res_high_po and 0.13 pF MIM on each IF output, 0.71 mA NMOS bleed sink (140/1) |
 | hodmix_bias | MT, fold and bleed replicas fed from ibias; AT bias vba as the mean of an AT replica and a long-channel replica on one 3-bit shift string; aux_en switch; fold cascode bias vbc from one pfet diode; switch-gate bias vbl from a switch replica under a PTAT drop |
