@@ -488,7 +488,9 @@ the extraction's wire and plate capacitance (``make wires``).
      - 5.1 and 3.6 kohm across the complementary pairs, stage 2 11.8/36
        (doc/notes/device-voltages.md).
      - ``make stress`` at ff_cold, 1.98 V, -40 C on the schematic: largest
-       V_GS 1.9805 V, V_GD 1.9812 V, V_DS 1.9800 V, start included.
+       V_GS 1.9805 V, V_GD 1.9812 V, V_DS 1.9800 V, start included, when
+       the buffer was changed; 1.9811, 1.98 and 1.98 V with the circuit of commit e0c1660,
+       the circuit of the recorded run.
    * - 18
      - Power was 11.64 mW, so a reference current 4.7 % high broke the
        12 mW limit.
@@ -496,7 +498,7 @@ the extraction's wire and plate capacitance (``make wires``).
      - The smaller transconductor and MT replica free core current; the
        stronger LO buffer takes part of it back.
      - mix at tt with ``--at ibias_scale=1.05`` on the extracted core
-       (commit e0c1660): 11.61 mW against 11.27 mW at the nominal current,
+       (circuit of commit e0c1660): 11.61 mW against 11.27 mW at the nominal current,
        so row power holds with 0.39 mW to spare.
    * - 19
      - The mix bench named a net of the extraction
@@ -572,7 +574,8 @@ figures in the right-hand column are from later runs of this checkout.
      - The LO buffer overstressed the stage-2 devices at ff_hot and 1.98 V.
      - medium
      - 5.1 and 3.6 kohm across the complementary pairs, stage 2 11.8/36.
-     - ``make stress`` at ff_cold, -40 C, 1.98 V: largest V_GD 1.9812 V.
+     - ``make stress`` at ff_cold, -40 C, 1.98 V on the schematic (circuit of
+       commit e0c1660): largest V_GS 1.9811 V, V_GD and V_DS 1.98 V.
    * - T6
      - Conversion gain has little margin at the crossings: ff at 1.62 V and
        -40 C 3.75 dB, ss with res and cap low 3.81 dB, against the 3 dB

@@ -364,7 +364,7 @@ def read_model_sweep(data):
         figures = {}
         for corner in sweeps:
             entry = summary[corner]
-            # an expanding model has no compression point (null); its gain change over the sweep says so
+            # no compression point within the sweep is null; the gain change over the sweep says which way it went
             figures[corner] = {"iip3_dbm": float(entry["iip3_dbm"]),
                                "p1db_dbm": None if entry["p1db_dbm"] is None else float(entry["p1db_dbm"]),
                                "gain_change_db": float(entry["gain_change_db"]),
@@ -630,8 +630,8 @@ def lo_port_words(row):
     return (f"The real part of the input impedance at lop and lon from 2.3 to 2.6 GHz is at least "
             f"{row.worst:.0f} ohm ({row.where}, row lo_input_passive, the worse of small signal at the inverters' "
             f"switching point and the LO fundamental with the LO running), so "
-            + ("a passive LO source of any impedance cannot make the port oscillate." if passive else
-               "the port can oscillate from a passive source, and its impedance must be kept low."))
+            + ("no passive LO source can make the port oscillate in that band; the row does not look outside it."
+               if passive else "the port can oscillate from a passive source, and its impedance must be kept low."))
 
 
 def conditions(lm_nh):
@@ -645,7 +645,8 @@ def conditions(lm_nh):
         "on each pin, 40 ps edges | see below |",
         f"| RF drive | 50 ohm on each of rfp and rfn through a series {lm_nh:.1f} nH inductor of Q 10 | the match is "
         f"outside the IP |",
-        "| Shift code shift2, shift1, shift0 | 100 | static; each step moves vba by about 10 mV |",
+        "| Shift code shift2, shift1, shift0 | 100 | static; each step moves vba by 10.8 mV at tt, 7.5 to 16.1 mV over "
+        "the corners (bias_block, schematic) |",
         "| aux_en | high | low holds the auxiliary gates at vss |",
         "| IF load | 2 pF from each of ifp and ifn to vss | the next stage |",
     ])
@@ -685,14 +686,16 @@ def render(run, rows, curves, model, layout, figure_names, paths):
         conditions(paths["lm_nh"]),
         "",
         "The reference current must be accurate. The mix bench on the extracted core at 0.95, 1 and 1.05 times "
-        "ibias (`signoff sim signoff/hodmix.toml mix --at ibias_scale=...`, commit e0c1660) gives a power at tt of "
+        "ibias (`signoff sim signoff/hodmix.toml mix --at ibias_scale=...` on a scratch copy with the circuit of commit e0c1660) gives a power at tt of "
         "10.93, 11.27 and 11.61 mW, within the 12 mW limit at +5 %, and a fold cascode margin at ss_cold of 0.177, "
         "0.159 and 0.141 V and at ff_hot of 0.209, 0.185 and 0.162 V. The margin's 0.15 V row therefore holds at "
-        "ss_cold only up to about +2.5 % of ibias. Conversion gain moves by about 0.04 dB per % of ibias. Other "
+        "ss_cold only up to about +2.5 % of ibias. Conversion gain at tt moves by about 0.04 dB per % of ibias. Other "
         "rows were not run off the nominal reference.",
         "",
         "The 1.98 V rating of the LO buffer holds for the drive above: `make stress` at ff_cold, -40 C and 1.98 V "
-        "on the schematic gives at most 1.9812 V across any pair of MOS terminals, the LO start included "
+        "on the schematic (a scratch copy with the circuit of commit e0c1660, that of the recorded run) gives at most 1.9811 V as V_GS, V_GD or "
+        "V_DS of any MOS, the LO start included; junction pairs are printed, not rated, and the switch gates, "
+        "which are MIM plates on poly resistors, reach 3.17 V against their bulk at the start "
         "(doc/notes/device-voltages.md). Skew between lop and lon and sources above 50 ohm were run only on an "
         "earlier buffer (doc/design_review.rst, section \"Review of the changed bias and LO plan\", row R5) and "
         "not on this one. "

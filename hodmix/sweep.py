@@ -111,7 +111,7 @@ def main(argv=None):
         try:
             p1db = compression(single)
         except NoCompression:
-            # an expanding cubic has no compression point; the gain change says so
+            # no 1 dB fall within the sweep (an expanding cubic has none); the gain change says which way it went
             p1db = None
     except (FitError, MeasurementError, SweepError) as error:
         print(f"sweep: no figure: {error}", file=sys.stderr)

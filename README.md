@@ -27,7 +27,7 @@ schematics.
 | Cell | Contents |
 |---|---|
 | hodmix_gm | MT 8/0.15 (4 fingers) and AT 18/0.15 (9 fingers) per side, DC block of 3 x 1.8 pF, 0.36 pF shunt MIM, 650 ohm termination to vbm, AT gate coupled from the MT gate and biased from vba through 3.2 kohm |
-| hodmix_fold | PMOS fold source 560/0.5 under a 120/0.15 cascode; 1.26 mA a side reaches the switches at tt (iip3 bench) |
+| hodmix_fold | PMOS fold source 560/0.5 under a 120/0.15 cascode; 1.26 mA a side reaches the switches at tt (iip3 bench, extracted core, recorded run of commit 24c60a3) |
 | hodmix_quad | four PMOS switches 50/0.15, 1 pF LO coupling, 3 kohm gate returns to vblp and vbln |
 | hodmix_load | 600 ohm res_high_po and 0.13 pF MIM on each IF output, 0.71 mA NMOS bleed sink (140/1) |
 | hodmix_bias | MT, fold and bleed replicas fed from ibias; AT bias vba as the mean of an AT replica and a long-channel replica on one 3-bit shift string; aux_en switch; fold cascode bias vbc from one pfet diode; switch-gate bias vbl from a switch replica under a PTAT drop |
@@ -41,9 +41,9 @@ schematics.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rfp, rfn | input | RF, 2.40 to 2.48 GHz, after the lumped match (series Lm of 8.2 nH, Q 10, outside the IP); DC-blocked inside |
 | lop, lon | input | complementary rail-to-rail LO, 2.40 to 2.48 GHz |
-| ifp, ifn | output | differential IF up to 100 MHz, common mode near 0.35 V at 27 C, 2 pF load each |
+| ifp, ifn | output | differential IF up to 100 MHz, common mode set near 0.35 V at tt by R_L and what the bleed sink leaves (a design value, not a recorded figure), 2 pF load each |
 | ibias | input | reference current sunk by the IP, 20 uA at 27 C, proportional to absolute temperature |
-| shift2, shift1, shift0 | input | static code of the auxiliary bias, default 100; each step moves vba by about 10 mV |
+| shift2, shift1, shift0 | input | static code of the auxiliary bias, default 100; each step moves vba by 10.8 mV at tt and 7.5 to 16.1 mV over the corners (bias_block bench, schematic; doc/notes/at-bias-law.md) |
 | aux_en | input | high: auxiliary transistors biased; low: their gates at vss |
 
 ## Results
@@ -78,12 +78,12 @@ available source voltage, into 2 pF on each output.
 | Fold cascode margin, a project row | >= 0.15 V | -0.096 V (0.159 to 0.546 V elsewhere) | ss_hot | extracted, mix | missed, pending |
 | Switch-current sigma over the eight seeds, a project row | <= 40 uA | 15.5 uA | tt | extracted, iip3 | met |
 | Solver agreement of the IM3 products, a project row | <= 0.5 dB | 0.046 (tt), 0.016 (ss_hot) and 0.057 dB (ff_cold) | ff_cold | extracted, tolerance | met |
-| Core transconductance, LO held, a row of hodmix_core | >= 1.9 mS | 2.14 to 2.58 mS | ss_cold | extracted core, core_gm | met |
+| Core transconductance, LO held, a row of hodmix_core | >= 1.9 mS | 2.14 to 2.58 mS (signoff run signoff/hodmix_core.toml in the CI run of commit 76ce970) | ss_cold | extracted core, core_gm | met |
 
 The run ended `SIGNOFF OPEN`, with the fold cascode margin at ss_hot as its
 only open row, and both planted circuit faults caught. With 5 % more bench
 current (`--at ibias_scale=1.05`) the mix bench at tt on the extracted core
-reads 11.61 mW, within the 12 mW limit (commit e0c1660, the same circuit).
+reads 11.61 mW, within the 12 mW limit (a scratch copy with the circuit of commit e0c1660, which is that of the recorded run).
 Over the eight mismatch seeds the MGTR step reads 5.62 to 7.73 dB on the
 schematic, two seeds under 6 dB (doc/notes/mgtr-step.md, section
 "Mismatch"); the row itself is nominal.
@@ -109,13 +109,14 @@ The tests, which CI runs:
 `make test` draws the core, runs the pytest tests of the measurement code and
 then `signoff run` on each configuration in `signoff/`. Other targets are
 `make size F=2.44e9` (AT width and bias from ngspice sweeps, checked at tt by
-a two-tone transient of the stage, written to `build/size/`; 253 s of CPU, of
-which the two-tone check took 20 s), `make iip3 CORNER=ff`, `make split`
+a two-tone transient of the stage, written to `build/size/`; 366 s of CPU in the
+run of doc/notes/at-bias-law.md), `make iip3 CORNER=ff`, `make split`
 (IIP3 of the MGTR stage and of the quad apart, the stage against its drain
 termination, the switches alone, and the RF current share), `make stress`
 (largest voltage across every terminal pair of every MOS), `make window` (the
 mix figures against a settled window) and `make crossings` (the crossings
-outside CI, written to `doc/crossings.md`; about 8.5 CPU minutes).
+outside CI, written to `doc/crossings.md`; 8.5 CPU minutes on the first
+core, not timed again).
 `doc/size_table.md` is the committed copy of `build/size/size_table.md`.
 
 ## Model
@@ -189,8 +190,8 @@ common-centroid row of one- and two-finger units between dummies, each fold
 node's two switches share one diffusion, and the fold sources are one
 interdigitated diffusion under the cascodes.
 
-    make layout       # build/gds/hodmix_core.gds, about 1 s
-    make extract      # build/extracted/hodmix_core.spice, capacitance only, about 3 s
+    make layout       # build/gds/hodmix_core.gds, 1.6 s of wall time here
+    make extract      # build/extracted/hodmix_core.spice, capacitance only, 4.4 s
     make lvs          # signoff's LVS of the layout against cells/hodmix_core.spice and its blocks
 
 `signoff run signoff/hodmix_core.toml` checks DRC, LVS and extraction, and the
@@ -199,11 +200,13 @@ row core_transconductance: the differential RF-to-IF transconductance at
 ss_cold and ff_hot, and a planted layout fault (an AT finger moved to the
 other side, `tests/faults/at_unit_wrong_side.patch`) that LVS must catch. The
 1.9 mS follows the same rule as the first core's 4.5 mS: the schematic core's
-weakest corner (2.30 mS at ss_cold) less the share of gain that the whole
-mixer's worst corner holds over the 3 dB limit (16 % in amplitude), applied
-to the 0.4x transconductor. At commit 24c60a3 on a
-clean clone it ended SIGNOFF PASS in about a minute of wall time. The drawn
-core measures 2.14 (ss_cold) to 2.58 mS and covers 21,480 um2.
+weakest corner (2.30 mS at ss_cold, `signoff sim --schematic
+signoff/hodmix_core.toml core_gm --corner ss_cold` at commit 76ce970) less
+the share of gain that the whole mixer's worst corner holds over the 3 dB
+limit (16 % in amplitude), applied to the 0.4x transconductor. In the CI run
+of commit 76ce970 on a clean clone it ended SIGNOFF PASS, its checks taking
+2 to 10 s each. The drawn core, extracted, measures 2.14 (ss_cold) to
+2.58 mS in that run and covers 21,480 um2.
 
 ![hodmix_core layout](doc/hodmix_core.png)
 
@@ -241,7 +244,7 @@ A whole `signoff run` holds 5 mix, 13 iip3 (eight of them mismatch seeds),
 model runs, and the faults check repeats the rows that the two circuit faults
 must fail. The recorded run of commit 24c60a3 took 1344 s of wall time for
 its rows and 265 s for the faults, while a code scan of three runs at a time
-shared the eight cores. The last CI run timed here (`.ci/run` on a clean
-clone with an empty HOME, pytest and both configurations) was on the circuit
-before the gain partition: 19.6 minutes of wall time and 78 CPU minutes on
-the eight cores. This circuit adds a third tolerance run (ss_hot).
+shared the eight cores. `.ci/run` on a clean clone of commit 76ce970 with an
+empty HOME (pytest and both configurations) took 1178 s (19.6 minutes) of
+wall time on the eight cores, with nothing else running; its CPU time was not
+measured.

@@ -95,6 +95,11 @@ ring about 1 mV past the rails within the bench's 50 ohm drive. Before the
 change the same run gave 2.022, 2.020 and 2.022 V. At ff_hot (1.98 V, 125 C)
 the largest of the three is 1.980 V.
 
+With vbl 27 mV lower (the circuit of commit e0c1660 and of the recorded run, in a scratch copy), the
+same run at ff_cold, 1.98 V and -40 C gives `vgs_max_v` 1.9811,
+`vgd_max_v` 1.98 and `vds_max_v` 1.98, with `devices_over` 0, and V_GB of
+the switch gates 3.17 V at the start and 2.36 V in steady state.
+
 ## Cost at tt
 
 Buffer testbench (`benches/lobuf_tb.sp`, lobuf_block, tt, schematic, the 50 um

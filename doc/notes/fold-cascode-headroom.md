@@ -140,10 +140,12 @@ mix bench on the extracted core at code 100 read, before the change below:
 | ff_cold | 0.896 | 0.530 | 4.48 | 11.78 |
 | ff_hot | 0.932 | 0.165 | 5.30 | 16.25 |
 
-(`signoff run signoff/hodmix.toml` at commit 692005e on a clean clone, mix
-bench.) ss_cold had fallen under the row by 4 mV and ss_hot stayed out of
-reach. Three attempts, each the mix bench on the extracted core
-(`signoff sim ... mix --corner CORNER --samples 0`) on a scratch copy:
+(`signoff run signoff/hodmix.toml` at commit c1523f1, whose circuit is that
+of 692005e, on a clean clone, mix bench, extracted core.) ss_cold had fallen
+under the row by 4 mV and ss_hot stayed out of reach. Two levers were tried,
+each the mix bench on the extracted core (`signoff sim ... mix --corner
+CORNER --samples 0`) on scratch copies of commit 692005e with one change;
+the step is the mgtr bench at tt on the schematic core with wire loads:
 
 | Attempt | ss_cold margin (V) | ss_hot margin (V) | Gain ss_cold (dB) | Other |
 |---|---|---|---|---|

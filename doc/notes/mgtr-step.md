@@ -187,8 +187,9 @@ the figure has converged.
 
 The row is nominal, as the specification gives it. Over the eight fixed
 mismatch seeds of the project (`signoff sim --schematic signoff/hodmix.toml
-mgtr --corner tt --samples 8`, commit e0c1660 with wire loads) the step
-reads 5.62 to 7.73 dB, sigma 0.80 dB, against 7.63 dB without mismatch:
+mgtr --corner tt --samples 8`, schematic core with wire loads, on a scratch
+copy with the circuit of commit e0c1660) the step reads 5.62 to 7.73 dB,
+sigma 0.80 dB, against 7.63 dB without mismatch:
 
 | Seed | AT on (dBm) | AT off (dBm) | Step (dB) |
 |---|---|---|---|
@@ -226,9 +227,11 @@ depends on how large that side's IM3 is at each corner (at-bias-law.md). The
 RF share reaching the switches is 87 % (split_share).
 
 At the final point (wire loads on the schematic core, the buffer held within
-1.99 V, vbl 27 mV lower), the same benches at tt on a clean clone of the
-commit after 24c60a3 (same circuit; `signoff sim signoff/hodmix.toml BENCH
---corner tt`):
+1.99 V, vbl 27 mV lower), the same benches at tt on a clean clone of commit
+42de2ef, whose circuit is that of 24c60a3 (`signoff sim
+signoff/hodmix.toml BENCH --corner tt`; split_gm and split_quad run their
+blocks' schematics, split_bleed and split_share the schematic core with wire
+loads):
 
 | Run | AT on (dBm) | AT off (dBm) |
 |---|---|---|
