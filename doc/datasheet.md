@@ -11,9 +11,9 @@ Hodmix is a 2.4 GHz double-balanced down-conversion mixer IP on SKY130 for the r
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rfp, rfn | input | RF, 2.40 to 2.48 GHz, after the lumped match (series Lm of 8.2 nH, Q 10, outside the IP); DC-blocked inside |
 | lop, lon | input | complementary rail-to-rail LO, 2.40 to 2.48 GHz |
-| ifp, ifn | output | differential IF up to 100 MHz, common mode near 0.35 V at 27 C, 2 pF load each |
+| ifp, ifn | output | differential IF up to 100 MHz, common mode set near 0.35 V at tt by R_L and what the bleed sink leaves (a design value, not a recorded figure), 2 pF load each |
 | ibias | input | reference current sunk by the IP, 20 uA at 27 C, proportional to absolute temperature |
-| shift2, shift1, shift0 | input | static code of the auxiliary bias, default 100; each step moves vba by about 10 mV |
+| shift2, shift1, shift0 | input | static code of the auxiliary bias, default 100; each step moves vba by 10.8 mV at tt and 7.5 to 16.1 mV over the corners (bias_block bench, schematic; doc/notes/at-bias-law.md) |
 | aux_en | input | high: auxiliary transistors biased; low: their gates at vss |
 
 ## Operating conditions
@@ -27,17 +27,17 @@ The figures below hold under these conditions, which every testbench applies.
 | Reference ibias | 20 uA at 27 C, proportional to absolute temperature, sunk by the IP | see below |
 | LO drive | complementary rail-to-rail square wave on lop and lon, 2.40 to 2.48 GHz, from 50 ohm or less on each pin, 40 ps edges | see below |
 | RF drive | 50 ohm on each of rfp and rfn through a series 8.2 nH inductor of Q 10 | the match is outside the IP |
-| Shift code shift2, shift1, shift0 | 100 | static; each step moves vba by about 10 mV |
+| Shift code shift2, shift1, shift0 | 100 | static; each step moves vba by 10.8 mV at tt, 7.5 to 16.1 mV over the corners (bias_block, schematic) |
 | aux_en | high | low holds the auxiliary gates at vss |
 | IF load | 2 pF from each of ifp and ifn to vss | the next stage |
 
-The reference current must be accurate. The mix bench on the extracted core at 0.95, 1 and 1.05 times ibias (`signoff sim signoff/hodmix.toml mix --at ibias_scale=...`, commit e0c1660) gives a power at tt of 10.93, 11.27 and 11.61 mW, within the 12 mW limit at +5 %, and a fold cascode margin at ss_cold of 0.177, 0.159 and 0.141 V and at ff_hot of 0.209, 0.185 and 0.162 V. The margin's 0.15 V row therefore holds at ss_cold only up to about +2.5 % of ibias. Conversion gain moves by about 0.04 dB per % of ibias. Other rows were not run off the nominal reference.
+The reference current must be accurate. The mix bench on the extracted core at 0.95, 1 and 1.05 times ibias (`signoff sim signoff/hodmix.toml mix --at ibias_scale=...` on a scratch copy with the circuit of commit e0c1660) gives a power at tt of 10.93, 11.27 and 11.61 mW, within the 12 mW limit at +5 %, and a fold cascode margin at ss_cold of 0.177, 0.159 and 0.141 V and at ff_hot of 0.209, 0.185 and 0.162 V. The margin's 0.15 V row therefore holds at ss_cold only up to about +2.5 % of ibias. Conversion gain at tt moves by about 0.04 dB per % of ibias. Other rows were not run off the nominal reference.
 
-The 1.98 V rating of the LO buffer holds for the drive above: `make stress` at ff_cold, -40 C and 1.98 V on the schematic gives at most 1.9812 V across any pair of MOS terminals, the LO start included (doc/notes/device-voltages.md). Skew between lop and lon and sources above 50 ohm were run only on an earlier buffer (doc/design_review.rst, section "Review of the changed bias and LO plan", row R5) and not on this one. The real part of the input impedance at lop and lon from 2.3 to 2.6 GHz is at least 289 ohm (ff_cold, row lo_input_passive, the worse of small signal at the inverters' switching point and the LO fundamental with the LO running), so a passive LO source of any impedance cannot make the port oscillate.
+The 1.98 V rating of the LO buffer holds for the drive above: `make stress` at ff_cold, -40 C and 1.98 V on the schematic (a scratch copy with the circuit of commit e0c1660, that of the recorded run) gives at most 1.9811 V as V_GS, V_GD or V_DS of any MOS, the LO start included; junction pairs are printed, not rated, and the switch gates, which are MIM plates on poly resistors, reach 3.17 V against their bulk at the start (doc/notes/device-voltages.md). Skew between lop and lon and sources above 50 ohm were run only on an earlier buffer (doc/design_review.rst, section "Review of the changed bias and LO plan", row R5) and not on this one. The real part of the input impedance at lop and lon from 2.3 to 2.6 GHz is at least 289 ohm (ff_cold, row lo_input_passive, the worse of small signal at the inverters' switching point and the LO fundamental with the LO running), so no passive LO source can make the port oscillate in that band; the row does not look outside it.
 
 ## Performance
 
-Every figure in this table is from the signoff run of commit 24c60a3 on 2026-12-24 (signoff run signoff/hodmix.toml on a clean clone, HOME set), with the shift code at 100 and aux_en high. Mismatch rows use eight fixed seeds at tt. "Extracted core" means the whole mixer with the extracted hodmix_core (capacitance only) and the schematics of hodmix_load, hodmix_bias and hodmix_lobuf. A stretch row gates nothing. This datasheet was generated at commit 5aaf1be. Of the files that the run reads or that sit beside them (cells, benches, layout, model, signoff/hodmix.toml, signoff/hodmix.limits.toml, signoff/hodmix_core.toml, tests/faults, hodmix/iip3.py, hodmix/model.py, hodmix/noise.py), these changed after commit 24c60a3: benches/gm_tb.sp.
+Every figure in this table is from the signoff run of commit 24c60a3 on 2026-12-24 (signoff run signoff/hodmix.toml on a clean clone, HOME set), with the shift code at 100 and aux_en high. Mismatch rows use eight fixed seeds at tt. "Extracted core" means the whole mixer with the extracted hodmix_core (capacitance only) and the schematics of hodmix_load, hodmix_bias and hodmix_lobuf. A stretch row gates nothing. This datasheet was generated at commit db01f2c. Of the files that the run reads or that sit beside them (cells, benches, layout, model, signoff/hodmix.toml, signoff/hodmix.limits.toml, signoff/hodmix_core.toml, tests/faults, hodmix/iip3.py, hodmix/model.py, hodmix/noise.py), these changed after commit 24c60a3: benches/gm_tb.sp.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
