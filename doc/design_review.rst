@@ -4,7 +4,7 @@ Design review
 The plan was reviewed once before any circuit existed, and a second reading of
 the plan added two cases. Each finding below was worked through the circuit on
 transistors. Figures come from ``signoff sim`` runs of the named bench on the
-circuit of this checkout, with the extracted hodmix_core and the schematics of
+circuit as it stood after this review, with the extracted hodmix_core and the schematics of
 the other blocks, unless a row names another netlist. "Met" means the row's
 figure holds at every corner it names.
 
@@ -409,8 +409,8 @@ gain partition worked the budget by hand and on scratch copies of the mgtr
 bench, and its findings 11 to 18 set the redesign: a transconductor of 0.4
 times the first, the gain given back at the IF and then at the gate, a named
 AT bias law, a passive LO port, the stage-2 overshoot, and power margin for
-the reference current. Figures below are ``signoff sim`` runs on the circuit
-of this checkout; the whole-mixer rows use the extracted hodmix_core with the
+the reference current. Figures below are the runs named in each row, most of
+them the recorded run of commit 24c60a3; the whole-mixer rows use the extracted hodmix_core with the
 schematics of the other blocks, and the mgtr bench the schematic core with
 the extraction's wire and plate capacitance (``make wires``).
 
@@ -520,7 +520,8 @@ Review of the redesigned core
 Before the redraw, a reviewer who had not made the new plan was given it and
 the specification, with the task of breaking it with concrete cases on
 scratch copies. Its runs were on the schematic core unless named; the
-figures in the right-hand column are from later runs of this checkout.
+figures in the right-hand column are from the later runs that each row
+names.
 
 .. list-table::
    :header-rows: 1
@@ -591,7 +592,7 @@ figures in the right-hand column are from later runs of this checkout.
      - The README and the datasheet's conditions named the old match
        (3.3 nH) and the old sizes.
      - low
-     - Both refreshed from the cells of this checkout. The shared
+     - Both refreshed from the cells of commit 24c60a3. The shared
        architecture still names the old match; it is read-only here.
      - README, hodmix/datasheet.py.
    * - T8

@@ -42,8 +42,9 @@ The new vbc node sees 5.0 kohm at tt and the new vbl node 3.0 kohm, against
 
 ## Results
 
-The figures below come from `signoff sim signoff/hodmix.toml` on the circuit
-of this checkout: the mix bench (fold node mean, margin, gain, power) and the
+The figures below come from `signoff sim signoff/hodmix.toml` on the first
+core, before the gain partition (section "The redesigned core" gives the
+present one): the mix bench (fold node mean, margin, gain, power) and the
 iip3 bench on the extracted core, and the bias_block bench (vbl, vbc) on the
 schematic of the bias block, one run each at every corner with `--samples 0`.
 The circuit also holds the LO buffer with its smaller stage 2

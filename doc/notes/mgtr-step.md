@@ -92,8 +92,8 @@ in phase.
 | 5 | I_sw 1.5 mA a side: fold source 403 um, cascode 126 um, bleed sinks 120 um at 0.6 mA, IF common mode 0.45 V | +8.20 (+8.71 at vba 0.625 to 0.645 V) | +4.68 | +3.5 (+4.0) | no, 13.2 mW |
 | 6 | switches in triode (vbl at vss) | +6.05 | +5.14 | +0.9 | no, gain 3.4 dB at tt, 0.98 dB at ff_cold |
 
-Attempt 4 is the mgtr bench (`signoff sim`, schematic, tt) of the circuit in
-this checkout, which also holds the later bias generators and LO buffer
+Attempt 4 is the mgtr bench (`signoff sim`, schematic, tt) of the circuit as
+it stood after attempt 4, which also held the later bias generators and LO buffer
 (fold-cascode-headroom.md, device-voltages.md). `make size` now checks its pick with a two-tone of the stage
 on the core's fold node (fold source, on switch and the fold capacitance).
 That optimum lies 3 mV from the G_m'' pick and gains 0.2 dB there, so the fit

@@ -20,27 +20,30 @@ it and compares it with transistors in one run:
 
 ## Results
 
-`signoff sim signoff/hodmix.toml model` on this checkout, with the fitted
-parameters in `doc/data/sweep_summary.json`:
+The model bench on the extracted core. tt is from the recorded run of
+commit 24c60a3 (`signoff run signoff/hodmix.toml`, doc/data/signoff); ss_hot,
+the corner of lowest IIP3, from `signoff sim signoff/hodmix.toml model
+--corner ss_hot --samples 0` in the `make sweep` clone of commit d1c3c29, the
+same circuit:
 
 | Corner | Transistors (dBm) | Model (dBm) | Error (dB) |
 |---|---|---|---|
-| tt | +6.344 | +6.871 | 0.53 |
-| ff_cold | +2.172 | +3.968 | 1.80 |
+| tt | +6.589 | +6.806 | 0.22 |
+| ss_hot | +0.441 | +4.314 | 3.87 |
 
 The row model_iip3_agreement (at most 1.5 dB) is held at tt only, where it is
-met. The core alone with the LO held gives +6.96 dBm at tt, within 0.6 dB of
-the running mixer, so at tt most of the quad side's IM3 is already there with
-the LO held: the on switch's source impedance, and so the share of RF current
-lost to the fold capacitance, moves with the signal. At ff_cold the held-LO
-fit misses 1.8 dB of the running mixer's IM3, which we put down to the
-crossover, where both switches conduct and the model has none of their
-distortion. This was not run apart.
+met. At ss_hot the held-LO fit misses 3.9 dB of the running mixer's IM3. The
+fold cascode leaves saturation there at the crossover (fold-cascode-headroom.md),
+and the held LO has no crossover, which is the likely cause; it was not run
+apart. The first core read 0.53 dB at tt and 1.80 dB at ff_cold in the same
+bench.
 
-`make sweep` runs the model from -40 to +5 dBm a tone (extrapolated IIP3
-+6.84 dBm at tt and +3.95 dBm at ff_cold, single-tone P1dB +0.35 and
--2.97 dBm). The model is a cubic, so above its compression point the curves
-bend upward and say nothing of the transistors.
+`make sweep` runs the model from -40 to +5 dBm a tone (doc/data/sweep_tt.csv
+and sweep_ss_hot.csv): extrapolated IIP3 +6.77 dBm at tt and +4.26 dBm at
+ss_hot. Neither fit compresses by 1 dB within the sweep: the single-tone
+gain rises by 4.15 dB (tt) and 6.60 dB (ss_hot) at +5 dBm, so the fitted
+cubic term expands the gain. The model is a cubic with no supply limit, so
+its curves at high power say nothing of the transistors.
 
 ## The 5 ps step gave 6 dB too little IIP3
 
