@@ -85,30 +85,70 @@ def _pick(data, name, path):
     return data[name][0]
 
 
-def estimate(noise_rf, noise_if, ac_rf, ac_if, if_block=".xload."):
-    """Return the DSB noise figure with the IF-side devices, and with all IF noise."""
+# block of each noise source, by the first pattern its name holds
+BLOCKS = [
+    ("source", ("onoise_rsp", "onoise_rsn")),
+    ("match", ("onoise_rmp", "onoise_rmn", ".xgm.xcsh", ".xgm.xcdc")),
+    ("r_t", (".xgm.xrt",)),
+    ("mt", (".xgm.xmt",)),
+    ("at", (".xgm.xat", ".xgm.xrb", ".xgm.xcc")),
+    ("fold", (".xfold.",)),
+    ("switches", (".xquad.",)),
+    ("if_side", (".xload.",)),
+    ("bias", (".xbias.",)),
+    ("lo_buffer", (".xlobuf.",)),
+]
+
+
+def block_of(name):
+    for block, patterns in BLOCKS:
+        if any(pattern in name for pattern in patterns):
+            return block
+    return "other"
+
+
+def estimate(noise_rf, noise_if, ac_rf, ac_if):
+    """DSB noise figure and its split by block, in units of the source's own noise.
+
+    The switches are static, so the RF run carries every device's noise at the
+    sideband straight to the IF nodes. A switching mixer moves only what enters
+    ahead of the switch outputs down to the IF, so the IF-side devices count at
+    the IF alone, against the source noise commutated by both sidebands.
+    """
     source_rf = _pick(noise_rf, "onoise_rsp", "rf noise") + _pick(noise_rf, "onoise_rsn", "rf noise")
     if source_rf <= 0:
         raise MeasurementError("the source resistors make no noise at the output")
-    factor_rf = _pick(noise_rf, "onoise_spectrum", "rf noise") / source_rf
 
     transimpedance_rf = abs(_pick(ac_rf, "v(ifp)", "rf ac") - _pick(ac_rf, "v(ifn)", "rf ac"))
     transimpedance_if = abs(_pick(ac_if, "v(ifp)", "if ac") - _pick(ac_if, "v(ifn)", "if ac"))
     if transimpedance_rf <= 0 or transimpedance_if <= 0:
         raise MeasurementError("IF transimpedance is zero")
-
-    # source noise current at the switch output, commutated by a square wave from both sidebands
     source_if = 2 * (2 / math.pi) ** 2 * source_rf * (transimpedance_if / transimpedance_rf) ** 2
 
-    loads = [value for name, value in device_totals(noise_if).items() if if_block in name]
-    if not loads:
-        raise MeasurementError(f"no device of {if_block.strip('.')} makes noise at the IF")
-    total_if = _pick(noise_if, "onoise_spectrum", "if noise")
-    return {
-        "nf_dsb_db": 10 * math.log10(factor_rf + sum(loads) / source_if),
-        "nf_dsb_all_db": 10 * math.log10(factor_rf + total_if / source_if),
-        "nf_rf_db": 10 * math.log10(factor_rf),
-    }
+    split = {block: 0.0 for block, _ in BLOCKS}
+    split["other"] = 0.0
+    rf_devices = device_totals(noise_rf)
+    if_devices = device_totals(noise_if)
+    for name, value in rf_devices.items():
+        block = block_of(name)
+        if block != "if_side":
+            split[block] += value / source_rf
+    for name, value in if_devices.items():
+        if block_of(name) == "if_side":
+            split["if_side"] += value / source_if
+    if not any(block_of(name) == "if_side" and value > 0 for name, value in if_devices.items()):
+        raise MeasurementError("no IF-side device makes noise at the IF")
+
+    # the devices must account for the whole spectrum, or a name went unread
+    listed = sum(rf_devices.values())
+    total_rf = _pick(noise_rf, "onoise_spectrum", "rf noise")
+    if abs(listed - total_rf) > 1e-3 * total_rf:
+        raise MeasurementError(f"rf noise: devices sum to {listed:.4g}, spectrum {total_rf:.4g}")
+
+    factor = sum(split.values())
+    result = {"nf_dsb_db": 10 * math.log10(factor)}
+    result.update({f"noise_{block}": value for block, value in split.items()})
+    return result
 
 
 def main(argv=None):

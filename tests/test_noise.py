@@ -27,18 +27,25 @@ def write_raw(name, values, complex_values=False):
     return path
 
 
-def make_case(load_share):
-    # source 2e-18 V^2/Hz of 4e-18 at RF: F_rf = 2; IF transimpedance ratio 5
+def make_case(load_share, if_side_at_rf=3e-18, mt_at_rf=2e-18):
+    # source 2e-18 V^2/Hz at the sideband, IF transimpedance 5 times the RF one
     source_if = 2 * (2 / math.pi) ** 2 * 2e-18 * 25
-    write_raw("noise_rf.raw", {"onoise_rsp": 1e-18, "onoise_rsn": 1e-18, "onoise_spectrum": 4e-18})
+    write_raw("noise_rf.raw", {
+        "onoise_rsp": 1e-18,
+        "onoise_rsn": 1e-18,
+        "onoise.m.xcore.xgm.xmt_p.msky130_fd_pr__nfet_01v8": mt_at_rf,
+        "onoise.m.xcore.xgm.xmt_p.msky130_fd_pr__nfet_01v8.id": mt_at_rf,
+        "onoise_r.xload.xrl_p.rbody": if_side_at_rf,
+        "onoise_spectrum": 2e-18 + mt_at_rf + if_side_at_rf,
+    })
     sink = load_share * source_if / 2
     write_raw("noise_if.raw", {
         "onoise.m.xload.xbl_p.msky130_fd_pr__nfet_01v8": sink,
         "onoise.m.xload.xbl_p.msky130_fd_pr__nfet_01v8.id": sink,
         "onoise_r.xload.xrl_p.rbody": sink,
         "onoise_r.xload.xrl_p.rbody_thermal": sink,
-        "onoise_r.xcore.xgm.xrtp.rbody": 5 * sink,
-        "onoise_spectrum": 8 * sink,
+        "onoise_r.xcore.xgm.xrt_p.rbody": 5 * sink,
+        "onoise_spectrum": 7 * sink,
     })
     write_raw("ac_rf.raw", {"v(ifp)": 1 + 0j, "v(ifn)": -1 + 0j}, complex_values=True)
     write_raw("ac_if.raw", {"v(ifp)": 3 + 4j, "v(ifn)": -3 - 4j}, complex_values=True)
@@ -50,17 +57,48 @@ def run_case():
 
 
 def test_known_figure():
-    # load noise equal to the commutated source noise adds 1 to F_rf = 2
+    # source 1, MT 1, IF side 1 in source units
     make_case(load_share=1.0)
     result = run_case()
     assert result["nf_dsb_db"] == pytest.approx(10 * math.log10(3), abs=0.01)
-    assert result["nf_rf_db"] == pytest.approx(10 * math.log10(2), abs=0.01)
-    assert result["nf_dsb_all_db"] == pytest.approx(10 * math.log10(2 + 4), abs=0.01)
+    assert result["noise_source"] == pytest.approx(1.0, rel=1e-6)
+    assert result["noise_mt"] == pytest.approx(1.0, rel=1e-6)
+    assert result["noise_if_side"] == pytest.approx(1.0, rel=1e-6)
+    assert result["noise_r_t"] == 0
 
 
 def test_load_noise_doubled():
     make_case(load_share=2.0)
     assert run_case()["nf_dsb_db"] == pytest.approx(10 * math.log10(4), abs=0.01)
+
+
+def test_if_side_at_sideband_ignored():
+    # the IF side's noise at 2.46 GHz stays there in a switching mixer
+    make_case(load_share=1.0, if_side_at_rf=3e-18)
+    low = run_case()["nf_dsb_db"]
+    make_case(load_share=1.0, if_side_at_rf=30e-18)
+    assert run_case()["nf_dsb_db"] == pytest.approx(low, abs=1e-9)
+
+
+def test_rf_side_at_sideband_counted():
+    make_case(load_share=1.0, mt_at_rf=2e-18)
+    low = run_case()["nf_dsb_db"]
+    make_case(load_share=1.0, mt_at_rf=6e-18)
+    high = run_case()
+    assert high["nf_dsb_db"] == pytest.approx(10 * math.log10(5), abs=0.01)
+    assert high["nf_dsb_db"] > low
+
+
+def test_unread_device():
+    # a device in the spectrum but not in the list would go uncounted
+    make_case(load_share=1.0)
+    path = os.path.join(CASES, "noise_rf.raw")
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text.replace("onoise_r.xload.xrl_p.rbody", "inoise_r.xload.xrl_p.rbody", 1))
+    with pytest.raises(MeasurementError, match="devices sum"):
+        run_case()
 
 
 def test_missing_run():
