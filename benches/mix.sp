@@ -51,5 +51,9 @@ let cascode_margin_v = vecmin(cascode_vsd - cascode_vdsat)
 let fold_v = mean(v(xdut.xcore.fold_p)[first,last])
 echo "cascode_margin_v = $&cascode_margin_v"
 echo "fold_v = $&fold_v"
+
+* IF common mode, mean over the window
+let if_cm_v = mean(v(ifp)[first,last] + v(ifn)[first,last]) / 2
+echo "if_cm_v = $&if_cm_v"
 .endc
 .end

@@ -87,16 +87,13 @@ def _pick(data, name, path):
 
 # block of each noise source, by the first pattern its name holds
 BLOCKS = [
-    ("source", ("onoise_rsp", "onoise_rsn")),
-    ("match", ("onoise_rmp", "onoise_rmn", ".xgm.xcsh", ".xgm.xcdc")),
+    ("source_match", ("onoise_rsp", "onoise_rsn", "onoise_rmp", "onoise_rmn", ".xgm.xcsh", ".xgm.xcdc")),
     ("r_t", (".xgm.xrt",)),
     ("mt", (".xgm.xmt",)),
     ("at", (".xgm.xat", ".xgm.xrb", ".xgm.xcc")),
     ("fold", (".xfold.",)),
     ("switches", (".xquad.",)),
     ("if_side", (".xload.",)),
-    ("bias", (".xbias.",)),
-    ("lo_buffer", (".xlobuf.",)),
 ]
 
 

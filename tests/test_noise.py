@@ -61,7 +61,7 @@ def test_known_figure():
     make_case(load_share=1.0)
     result = run_case()
     assert result["nf_dsb_db"] == pytest.approx(10 * math.log10(3), abs=0.01)
-    assert result["noise_source"] == pytest.approx(1.0, rel=1e-6)
+    assert result["noise_source_match"] == pytest.approx(1.0, rel=1e-6)
     assert result["noise_mt"] == pytest.approx(1.0, rel=1e-6)
     assert result["noise_if_side"] == pytest.approx(1.0, rel=1e-6)
     assert result["noise_r_t"] == 0
