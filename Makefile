@@ -12,7 +12,7 @@ corners = $(if $(filter tt ss ff,$(1)),$(shell sed -n 's/^name = "\($(1)[a-z_]*\
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := signoff/hodmix_core.toml
 
-.PHONY: size sim iip3 split stress crossings window test model sweep layout extract wires lvs layout-png \
+.PHONY: size sim iip3 split split-stack stress crossings window test model sweep layout extract wires lvs layout-png \
 	curves curve-iip3 curve-gain curve-s11 code-scan record datasheet
 
 size:
@@ -45,6 +45,15 @@ split:
 	for bench in split_gm split_quad split_share split_drain split_switch split_bleed; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --out build/$$bench || exit 1; \
 	done
+
+# the stack without bleed sinks and fold cascode, at typical: ideal bleed
+# sinks, ideal fold currents, then the uncascoded source and ideal fold
+# currents with forced bias over the AT bias and the IF common mode
+split-stack:
+	signoff sim $(CONFIG) split_ideal_bleed split_ideal_fold --corner tt --out build/split_ideal || exit 1
+	signoff sim $(CONFIG) split_stack --corner tt --at fva=0,0.55,0.57,0.59,0.61 --out build/split_stack || exit 1
+	signoff sim $(CONFIG) split_stack_ideal --corner tt --at ib=0,0.3m,0.6m,0.9m --at fvbl=0.34,0.5 \
+	  --at fva=0,0.57,0.59,0.61 --out build/split_stack_ideal
 
 # largest V_GS, V_GD and V_GB of every MOS over the LO start and in steady state
 stress:
