@@ -609,3 +609,88 @@ reference current on the schematic; IIP3 +2.59 to +7.15 dBm over the five
 corners; a switch-current sigma of 25.8 uA over the seeds; S11 -14.4 to
 -24.3 dB; the IF pole at 114 MHz or more with the LO running; the LO port
 passive up to 30 GHz; and the bias starting from zero at every corner.
+
+Review of the noise and the 1.62 V stack
+----------------------------------------
+
+A review of the noise estimate and of the voltage stack of the fold branch
+at 1.62 V split the noise of the recorded tt run by device and worked the
+scratch points of a stack without bleed sinks and fold cascode. The rows
+below take its findings in order. The runs of the right-hand column are
+``signoff sim --schematic`` on scratch copies of the cells unless a row
+names the recorded run; doc/notes/noise.md has their tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by, and result
+   * - 19
+     - The estimate added the IF-side devices' noise at 2.46 GHz to its RF
+       part (bleed sinks 27.0, R_L 3.0 source units), but in a switching
+       mixer that noise stays at 2.46 GHz. The recorded run read 20.09 dB.
+     - medium
+     - The RF part counts every device but those of hodmix_load, which
+       count at the IF alone. The post checks that the devices it reads add
+       up to the spectrum, and prints the split by block.
+     - tests/test_noise.py (an IF-side device raised at the sideband leaves
+       the figure unchanged, an RF-side one raises it, an unread device
+       fails). The noise bench at tt on the schematic reads 18.38 dB by the
+       new count and 19.87 dB by the old.
+   * - 20
+     - The bleed sinks are 42.8 of the 68.8 source units at tt, and the parts
+       this revision does not touch take about 13 of the 25.1 that 14 dB
+       allows, so a third of the bleed noise still misses.
+     - high
+     - The budget is written as a sum in doc/notes/noise.md. The bleed
+       sinks stay, because the attempts that cut their noise cost the
+       binding step (rows 22 and 23).
+     - Reported rows nf_part_* of the noise bench; noise attempts 2 to 5:
+       15.80 to 17.98 dB, each with less step. Row nf_dsb stays pending.
+   * - 21
+     - The fold sources and cascodes take 16.3 units, twice what the budget
+       leaves them.
+     - high
+     - An uncascoded 160/0.5 source at g_m/I_D 4.9 takes 11.7 units, not
+       the 7.5 that g_m alone predicts. The cascode stays, because the split
+       runs show that the step needs it (row 22).
+     - Noise attempt 1: fold 11.7 units, NF 13.97 dB, step -0.90 dB.
+       ``make split-stack``: with the cascoded sources made ideal currents
+       the AT-on IIP3 falls from +6.64 to +2.76 dBm.
+   * - 22
+     - Without bleed and cascode the step reads -1.24 dB and the AT-on IIP3
+       falls near +2 dBm; the fold branch then sets the IM3.
+     - high
+     - Split one element at a time (``make split-stack``). The bleed sinks'
+       and the cascode's own IM3 is part of what the AT cancels at tt, and
+       with both ideal or gone the AT-on IIP3 stays near +5 dBm over the AT
+       bias, the IF common mode and the fold current. The stack of commit
+       a6bb069 is kept.
+     - split_ideal_bleed 2.83 dB, split_ideal_fold 4.62 dB, split_stack
+       5.16 dB at best. Levers that reach 6 dB on split_stack: an ideal IF
+       common-mode short, 20 ps LO edges, a 0.75 times transconductor
+       (gain 2.3 dB lower). Row mgtr_iip3_gain met in the recorded run.
+   * - 23
+     - A degenerated bleed sink at a 0.35 V common mode sits near its
+       V_DS(sat) + I R_s, where the first circuit's sinks made IM3.
+     - high
+     - Not taken. Run as noise attempt 2, it broke the step and the gain at
+       ff_cold.
+     - Noise attempt 2: NF 15.80 dB, step 2.23 dB, gain 2.83 dB at ff_cold,
+       IIP3 -1.48 dBm at ff_cold and no figure at ss_hot.
+   * - 24
+     - Without a bleed the IF common mode follows R_L I_sw from 0.52 V
+       (ff_cold) to 1.07 V (ss_hot), the switches go into triode and the
+       fold source loses its margin at ss_hot.
+     - high
+     - No bleed-free stack is kept, so the bound is not built. The mix bench
+       prints the IF common mode, a reported row at every corner, and the
+       datasheet's IF port row gives its range. The fold cascode margin at
+       ss_hot stays pending.
+     - Noise attempt 1: IF common mode 0.52 to 1.08 V, gain 0.18 dB at
+       ss_hot. With ideal 0.9 mA IF sinks at ss_hot its fold node peaks at
+       1.12 V against a source V_SD(sat) of 0.44 V, a margin near 0.06 V.
