@@ -540,6 +540,43 @@ def ports_table(readme):
     return found[1]
 
 
+def if_port_row(ports, row, recorded):
+    """The ports table with the recorded IF common-mode range added to the ifp, ifn row."""
+    lines = ports.splitlines()
+    for number, line in enumerate(lines):
+        if line.startswith("| ifp, ifn |"):
+            low = min(value for _, value in row.values)
+            high = max(value for _, value in row.values)
+            lines[number] = (line.rstrip().rstrip("|").rstrip()
+                             + f"; common mode {low:.2f} to {high:.2f} V over the corners (mix bench, "
+                               f"{row.netlist}, {recorded}) |")
+            return "\n".join(lines)
+    raise DatasheetError("the ports table has no row for ifp, ifn")
+
+
+NOISE_PARTS = (("source_match", "source and match"), ("r_t", "R_t"), ("mt", "MT"), ("at", "AT"),
+               ("fold", "fold sources and cascodes"), ("switches", "switches"),
+               ("if_side", "IF side (R_L and bleed sinks), counted at the IF"), ("other", "bias and LO buffer"))
+
+
+def noise_table(by_name):
+    """The noise split at tt, which must add up to the noise figure's factor."""
+    parts = []
+    for key, words in NOISE_PARTS:
+        row = by_name.get(f"nf_part_{key}")
+        if row is None or row.worst is None:
+            raise DatasheetError(f"the recorded run has no figure for row nf_part_{key}")
+        parts.append((words, row.worst))
+    total = sum(value for _, value in parts)
+    figure = by_name["nf_dsb"].worst
+    if not math.isclose(10 * math.log10(total), figure, abs_tol=0.01):
+        raise DatasheetError(f"the noise parts add up to {10 * math.log10(total):.3f} dB, the row reads {figure:.3f} dB")
+    lines = ["| Block | Source units | Share |", "|---|---|---|"]
+    lines += [f"| {words} | {value:.2f} | {100 * value / total:.0f} % |" for words, value in parts]
+    lines.append(f"| total noise factor | {total:.1f} ({figure:.2f} dB) | |")
+    return "\n".join(lines)
+
+
 def code_words(active, grounded, limit):
     default = next(row for row in active if row["code"] == grounded["code"])
     best = max(active, key=lambda row: row["iip3_dbm"])
@@ -724,6 +761,16 @@ def render(run, rows, curves, model, layout, figure_names, paths):
     tt_limit = by_name["iip3"].minimum
     lines += [
         "",
+        "## Noise",
+        "",
+        f"The DSB noise figure is an estimate from .noise with the switches held static, from the noise bench of "
+        f"{recorded} on the {by_name['nf_dsb'].netlist}, at tt. The devices ahead of the switch outputs count at the "
+        f"2.46 GHz sideband, and those of the IF load at 20 MHz only, because a switching mixer does not bring their "
+        f"sideband noise down to the IF. The split is in units of the source's own noise, so the parts add up to the "
+        f"noise factor.",
+        "",
+        noise_table(by_name),
+        "",
         "## Curves",
         "",
         "### IIP3 over the corners",
@@ -791,7 +838,7 @@ def generate(paths):
     pending = read_pending(paths["pending"])
     run, rows = read_rows(Path(paths["signoff"]) / "table.md", Path(paths["signoff"]) / "values.csv",
                           paths["config"], paths["root"], pending)
-    for name in ("iip3", "iip3_mismatch", "iip3_stretch", "core_area"):
+    for name in ("iip3", "iip3_mismatch", "iip3_stretch", "core_area", "if_common_mode", "nf_dsb"):
         if not any(row.name == name for row in rows):
             raise DatasheetError(f"the recorded run has no row {name}")
     data = Path(paths["data"])
@@ -800,7 +847,10 @@ def generate(paths):
               "s11": read_s11(data / "s11_sweep.csv")}
     model = read_model_sweep(data)
     layout = check_layout_picture(paths["layout"], paths["layout_script"])
-    paths = dict(paths, ports=ports_table(paths["readme"]), lm_nh=fixture_inductance(paths["root"]),
+    by_name = {row.name: row for row in rows}
+    ports = if_port_row(ports_table(paths["readme"]), by_name["if_common_mode"],
+                        f"signoff run of commit {run['commit']}")
+    paths = dict(paths, ports=ports, lm_nh=fixture_inductance(paths["root"]),
                  changes=changes_since(run["commit"], paths["root"]))
 
     out = Path(paths["out"])
@@ -808,7 +858,6 @@ def generate(paths):
     names = {name: f"datasheet/{name}.png" for name in
              ("iip3_corners", "iip3_code", "gain_temperature", "s11_sweep", "model_sweep")}
     names["layout"] = os.path.relpath(Path(paths["layout"]).resolve(), out.parent.resolve())
-    by_name = {row.name: row for row in rows}
 
     def label(source):
         dirty = " with uncommitted changes" if source["dirty"] else ""

@@ -1,14 +1,16 @@
 """Tests of the datasheet generator on small recorded runs and curve files."""
 
 import json
+import math
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from hodmix.datasheet import (DatasheetError, changes_since, compression_words, generate, main, pick_worst,
-                              read_iip3_code, read_model_sweep, read_rows)
+from hodmix.datasheet import (NOISE_PARTS, DatasheetError, Row, changes_since, compression_words, generate,
+                              if_port_row, main, noise_table, pick_worst, read_iip3_code, read_model_sweep,
+                              read_rows)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -85,6 +87,8 @@ def test_whole_datasheet(tmp_path, monkeypatch):
             "125 C, 0.050 V at 1.80 V and 125 C)") in text
     assert "the gain spreads by 2.01 dB, and over the four extreme points" in text and "runs, by 2.01 dB." in text
     assert "These are model figures." in text and "At tt the model gives an IIP3 of +10.00 dBm" in text
+    assert "## Noise" in text and "| total noise factor |" in text
+    assert next(line for line in text.splitlines() if line.startswith("| ifp, ifn |")).count("common mode") >= 1
     for name in ("iip3_corners", "iip3_code", "gain_temperature", "s11_sweep", "model_sweep"):
         size = (tmp_path / "doc" / "datasheet" / f"{name}.png").stat().st_size
         assert 5_000 < size < 150_000
@@ -214,3 +218,53 @@ def test_changes_since_names_the_changed_inputs(tmp_path):
     assert changes_since(first, tmp_path).endswith(f"changed after commit {first}: cells/a.spice.")
     with pytest.raises(DatasheetError, match="cannot compare"):
         changes_since("0000000", tmp_path)
+
+
+PORTS = """| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| ifp, ifn | output | differential IF |"""
+
+
+@pytest.mark.parametrize("order", [(0.52, 0.31), (0.31, 0.52)])
+def test_if_port_row_gives_the_range(order):
+    row = Row("if_common_mode", "IF common mode", "V", values=[("tt", order[0]), ("ss_hot", order[1])],
+              netlist="extracted core")
+    table = if_port_row(PORTS, row, "signoff run of commit 1234567")
+    line = table.splitlines()[-1]
+    assert "common mode 0.31 to 0.52 V" in line and line.endswith("1234567) |")
+    assert table.splitlines()[2] == PORTS.splitlines()[2]
+
+
+def test_if_port_row_missing():
+    row = Row("if_common_mode", "IF common mode", "V", values=[("tt", 0.3)])
+    with pytest.raises(DatasheetError, match="ifp, ifn"):
+        if_port_row(PORTS.replace("| ifp, ifn |", "| if |"), row, "run")
+
+
+def noise_rows(parts, figure):
+    rows = {f"nf_part_{key}": Row(f"nf_part_{key}", key, "source units", worst=value)
+            for (key, _), value in zip(NOISE_PARTS, parts)}
+    rows["nf_dsb"] = Row("nf_dsb", "DSB NF", "dB", worst=figure)
+    return rows
+
+
+def test_noise_table_adds_up():
+    parts = [1.0, 0.5, 6.0, 0.5, 16.0, 1.0, 5.0, 0.0]
+    table = noise_table(noise_rows(parts, 10 * math.log10(30)))
+    assert "| fold sources and cascodes | 16.00 | 53 % |" in table
+    assert table.splitlines()[-1].startswith("| total noise factor | 30.0 (14.77 dB)")
+
+
+def test_noise_table_that_does_not_add_up():
+    # a factor of 2 in one part must not pass
+    parts = [1.0, 0.5, 6.0, 0.5, 16.0, 1.0, 5.0, 0.0]
+    with pytest.raises(DatasheetError, match="add up"):
+        noise_table(noise_rows(parts, 10 * math.log10(30 + 16)))
+
+
+def test_noise_table_missing_part():
+    rows = noise_rows([1.0, 0.5, 6.0, 0.5, 16.0, 1.0, 5.0, 0.0], 10 * math.log10(30))
+    del rows["nf_part_fold"]
+    with pytest.raises(DatasheetError, match="nf_part_fold"):
+        noise_table(rows)
