@@ -694,3 +694,23 @@ names the recorded run; doc/notes/noise.md has their tables.
      - Noise attempt 1: IF common mode 0.52 to 1.08 V, gain 0.18 dB at
        ss_hot. With ideal 0.9 mA IF sinks at ss_hot its fold node peaks at
        1.12 V against a source V_SD(sat) of 0.44 V, a margin near 0.06 V.
+   * - 25
+     - A buffer with no standing current brings back the stage-1 overshoot,
+       and the 3.6 kohm output resistor alone carries about 0.9 mW.
+     - medium
+     - Nine buffers were run without the output resistor or with a larger
+       one (doc/notes/lo-buffer-power.md). Each either overstresses a device
+       on the first LO edge at ff and 1.98 V, at -40 or at 125 C, or breaks
+       the fold cascode margin at ss_cold, except one that saves 0.23 mW
+       for 0.48 dB of step. The buffer of commit a6bb069 is kept.
+     - Stress at ff_cold and ff_hot, mix at tt, ss_cold and ff_hot, mgtr at
+       tt, schematic, for each buffer. The 11 mW target with 5 % more bench
+       current stays open in signoff/pending.
+   * - 26
+     - Code 100 is three to four codes from the best at four corners, and a
+       new fold termination would move the optimum again.
+     - medium
+     - The stack is unchanged, so the committed code scan (make code-scan,
+       circuit of commit e0c1660, which is that of a6bb069) still holds
+       and the AT law stays.
+     - doc/data/code_scan.md; project:at_bias_law in signoff/pending.

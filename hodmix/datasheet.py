@@ -556,7 +556,7 @@ def if_port_row(ports, row, recorded):
 
 NOISE_PARTS = (("source_match", "source and match"), ("r_t", "R_t"), ("mt", "MT"), ("at", "AT"),
                ("fold", "fold sources and cascodes"), ("switches", "switches"),
-               ("if_side", "IF side (R_L and bleed sinks), counted at the IF"), ("other", "bias and LO buffer"))
+               ("if_side", "IF side (R_L and bleed sinks), counted at the IF"), ("other", "bias, LO buffer and the core's dummies"))
 
 
 def noise_table(by_name):

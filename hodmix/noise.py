@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -97,14 +98,60 @@ BLOCKS = [
 ]
 
 
-def block_of(name):
+# The extraction renumbers the core's devices, so they are placed by the nets
+# that they touch. Dummies have their gates on their own rail.
+CORE_GATES = {"xgm_gp": "mt", "xgm_gn": "mt", "xgm_ga_p": "at", "xgm_ga_n": "at",
+              "vbp": "fold", "vbc": "fold", "gate_p": "switches", "gate_n": "switches"}
+CORE_RESISTORS = {frozenset(("xgm_gp", "vbm")): "r_t", frozenset(("xgm_gn", "vbm")): "r_t",
+                  frozenset(("xgm_ga_p", "vba")): "at", frozenset(("xgm_ga_n", "vba")): "at",
+                  frozenset(("gate_p", "vblp")): "switches", frozenset(("gate_n", "vbln")): "switches"}
+EXTRACTED = re.compile(r"\.xcore\.(x\d+)\.")
+
+
+def core_blocks(path):
+    """Block of each device of an extracted hodmix_core in a netlist, by instance name."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no netlist to place the extracted core's devices")
+    text = re.sub(r"\n\+", " ", open(path).read())
+    found = re.search(r"(?ms)^\.subckt hodmix_core .*?^\.ends", text)
+    if not found:
+        raise MeasurementError(f"{path}: no subcircuit hodmix_core")
+    blocks = {}
+    for line in found[0].splitlines()[1:-1]:
+        fields = line.lower().split()
+        if not fields or not fields[0].startswith("x"):
+            continue
+        model = next((field for field in fields if field.startswith("sky130_fd_pr__")), "")
+        if "fet" in model:
+            drain, gate, source, body = fields[1:5]
+            if (gate, body) in (("vss", "vss"), ("vdd", "vdd")):
+                blocks[fields[0]] = "other"
+            elif gate in CORE_GATES:
+                blocks[fields[0]] = CORE_GATES[gate]
+            else:
+                raise MeasurementError(f"{path}: core device {fields[0]} has its gate on {gate}, in no block")
+        elif "res" in model:
+            nets = frozenset(fields[1:3])
+            if nets not in CORE_RESISTORS:
+                raise MeasurementError(f"{path}: core resistor {fields[0]} joins {' and '.join(sorted(nets))}, "
+                                       f"in no block")
+            blocks[fields[0]] = CORE_RESISTORS[nets]
+    return blocks
+
+
+def block_of(name, core=None):
     for block, patterns in BLOCKS:
         if any(pattern in name for pattern in patterns):
             return block
+    found = EXTRACTED.search(name)
+    if found:
+        if core is None or found[1] not in core:
+            raise MeasurementError(f"{name}: an extracted core device that no netlist places")
+        return core[found[1]]
     return "other"
 
 
-def estimate(noise_rf, noise_if, ac_rf, ac_if):
+def estimate(noise_rf, noise_if, ac_rf, ac_if, core=None):
     """DSB noise figure and its split by block, in units of the source's own noise.
 
     The switches are static, so the RF run carries every device's noise at the
@@ -127,13 +174,13 @@ def estimate(noise_rf, noise_if, ac_rf, ac_if):
     rf_devices = device_totals(noise_rf)
     if_devices = device_totals(noise_if)
     for name, value in rf_devices.items():
-        block = block_of(name)
+        block = block_of(name, core)
         if block != "if_side":
             split[block] += value / source_rf
     for name, value in if_devices.items():
-        if block_of(name) == "if_side":
+        if block_of(name, core) == "if_side":
             split["if_side"] += value / source_if
-    if not any(block_of(name) == "if_side" and value > 0 for name, value in if_devices.items()):
+    if not any(block_of(name, core) == "if_side" and value > 0 for name, value in if_devices.items()):
         raise MeasurementError("no IF-side device makes noise at the IF")
 
     # the devices must account for the whole spectrum, or a name went unread
@@ -151,11 +198,15 @@ def estimate(noise_rf, noise_if, ac_rf, ac_if):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hodmix.noise")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--netlist", default="cells.spice",
+                        help="netlist of the cells in --dir, which places an extracted core's devices")
     args = parser.parse_args(argv)
     files = ["noise_rf.raw", "noise_if.raw", "ac_rf.raw", "ac_if.raw"]
     try:
         runs = [read_raw(os.path.join(args.dir, name)) for name in files]
-        result = estimate(*runs)
+        extracted = any(EXTRACTED.search(name) for name in runs[0])
+        core = core_blocks(os.path.join(args.dir, args.netlist)) if extracted else None
+        result = estimate(*runs, core=core)
     except MeasurementError as error:
         print(f"noise: no figure: {error}", file=sys.stderr)
         return 2

@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from hodmix.noise import MeasurementError, estimate, main, read_raw
+from hodmix.noise import MeasurementError, block_of, core_blocks, estimate, main, read_raw
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 os.makedirs(CASES, exist_ok=True)
@@ -118,3 +118,43 @@ def test_truncated_run():
         handle.writelines(lines[:-2])
     with pytest.raises(MeasurementError, match="truncated"):
         run_case()
+
+
+CORE = """* The cells of bench noise
+.subckt hodmix_core vdd vss rfp rfn lo_p lo_n ifp ifn vbm vba vbp vbc vblp vbln
+X0 vdd vbp src_n vdd sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
+X1 fold_p xgm_gp vss vss sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.33
++ as=0.62 ps=4.62 w=2 l=0.15
+X2 xgm_gp vbm vss sky130_fd_pr__res_high_po_5p73 l=7.8
+X3 vss vss fold_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X4 gate_p lo_p sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
+.ends
+"""
+
+
+def test_extracted_core_placed_by_nets(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE)
+    core = core_blocks(str(path))
+    assert core == {"x0": "fold", "x1": "mt", "x2": "r_t", "x3": "other"}
+    assert block_of("onoise.m.xcore.x1.msky130_fd_pr__nfet_01v8", core) == "mt"
+    assert block_of("onoise_r.xcore.x2.x0.rbody", core) == "r_t"
+    assert block_of("onoise.m.xload.xbl_p.msky130_fd_pr__nfet_01v8", core) == "if_side"
+
+
+def test_extracted_device_not_placed(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE)
+    with pytest.raises(MeasurementError, match="no netlist places"):
+        block_of("onoise.m.xcore.x9.msky130_fd_pr__nfet_01v8", core_blocks(str(path)))
+    with pytest.raises(MeasurementError, match="no netlist places"):
+        block_of("onoise.m.xcore.x1.msky130_fd_pr__nfet_01v8")
+
+
+def test_extracted_device_in_no_block(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE.replace("X1 fold_p xgm_gp", "X1 fold_p ifp"))
+    with pytest.raises(MeasurementError, match="in no block"):
+        core_blocks(str(path))
+    with pytest.raises(MeasurementError, match="no netlist"):
+        core_blocks(str(tmp_path / "missing.spice"))
