@@ -134,9 +134,8 @@ def pick_worst(values, minimum, maximum):
     """The (where, value) nearest to failing its limit, or furthest past it."""
     if not values:
         return None
+    # signoff reports a row without a limit by its first value
     if minimum is None and maximum is None:
-        if len(values) > 1:
-            raise DatasheetError("a row without a limit has no worst of several values")
         return values[0]
 
     def margin(item):

@@ -27,7 +27,7 @@ schematics.
 | Cell | Contents |
 |---|---|
 | hodmix_gm | MT 8/0.15 (4 fingers) and AT 18/0.15 (9 fingers) per side, DC block of 3 x 1.8 pF, 0.36 pF shunt MIM, 650 ohm termination to vbm, AT gate coupled from the MT gate and biased from vba through 3.2 kohm |
-| hodmix_fold | PMOS fold source 560/0.5 under a 120/0.15 cascode; 1.26 mA a side reaches the switches at tt (iip3 bench, extracted core, recorded run of commit 24c60a3) |
+| hodmix_fold | PMOS fold source 560/0.5 under a 120/0.15 cascode; 1.26 mA a side reaches the switches at tt (iip3 bench, extracted core, recorded run of commit cd2ce8e) |
 | hodmix_quad | four PMOS switches 50/0.15, 1 pF LO coupling, 3 kohm gate returns to vblp and vbln |
 | hodmix_load | 600 ohm res_high_po and 0.13 pF MIM on each IF output, 0.71 mA NMOS bleed sink (140/1) |
 | hodmix_bias | MT, fold and bleed replicas fed from ibias; AT bias vba as the mean of an AT replica and a long-channel replica on one 3-bit shift string; aux_en switch; fold cascode bias vbc from one pfet diode; switch-gate bias vbl from a switch replica under a PTAT drop |
@@ -41,7 +41,7 @@ schematics.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rfp, rfn | input | RF, 2.40 to 2.48 GHz, after the lumped match (series Lm of 8.2 nH, Q 10, outside the IP); DC-blocked inside |
 | lop, lon | input | complementary rail-to-rail LO, 2.40 to 2.48 GHz |
-| ifp, ifn | output | differential IF up to 100 MHz, common mode set near 0.35 V at tt by R_L and what the bleed sink leaves (a design value, not a recorded figure), 2 pF load each |
+| ifp, ifn | output | differential IF up to 100 MHz, 2 pF load each, DC level set by R_L and what the bleed sink leaves |
 | ibias | input | reference current sunk by the IP, 20 uA at 27 C, proportional to absolute temperature |
 | shift2, shift1, shift0 | input | static code of the auxiliary bias, default 100; each step moves vba by 10.8 mV at tt and 7.5 to 16.1 mV over the corners (bias_block bench, schematic; doc/notes/at-bias-law.md) |
 | aux_en | input | high: auxiliary transistors biased; low: their gates at vss |
@@ -49,7 +49,7 @@ schematics.
 ## Results
 
 Every figure below is from the recorded run of `signoff run
-signoff/hodmix.toml` at commit 24c60a3 on a clean clone (doc/data/signoff),
+signoff/hodmix.toml` at commit cd2ce8e on a clean clone (doc/data/signoff),
 with shift code 100 and aux_en high, unless the row says otherwise.
 "Extracted" means the whole mixer with the extracted hodmix_core
 (capacitance only) and the schematics of hodmix_load, hodmix_bias and
@@ -70,7 +70,8 @@ available source voltage, into 2 pF on each output.
 | Gain spread over supply and temperature | <= 3 dB | 0.71 to 1.60 dB | ss_hot | extracted, spread | met |
 | Power, LO buffer and bias included | <= 12 mW | 11.27 mW | tt | extracted, mix | met |
 | IIP3, stretch | >= +5 dBm | +0.44 dBm | ss_hot | extracted, iip3 | missed (stretch), listed |
-| DSB noise figure, an estimate from .noise with the switches static | <= 14 dB | 20.1 dB | tt | extracted, noise | missed (stretch), listed |
+| DSB noise figure, an estimate from .noise with the switches static, IF-side devices counted at the IF only | <= 14 dB | 18.59 dB | tt | extracted, noise | missed (stretch), listed |
+| IF common mode, reported | none | 0.23 to 0.53 V (0.34 V at tt) | ss_hot highest, ff_cold lowest | extracted, mix | reported |
 | Model IIP3 against transistors | <= 1.5 dB | 0.22 dB (model +6.81, transistors +6.59 dBm) | tt | model and extracted, model | met |
 | Model IIP3, a project row | >= -2 dBm | +6.81 dBm | tt | model, model | met |
 | LO input real part, 2.3 to 2.6 GHz, a project row | >= 0 ohm | 289 to 426 ohm | ff_cold | extracted, lo_port | met |
@@ -112,12 +113,25 @@ then `signoff run` on each configuration in `signoff/`. Other targets are
 a two-tone transient of the stage, written to `build/size/`; 366 s of CPU in the
 run of doc/notes/at-bias-law.md), `make iip3 CORNER=ff`, `make split`
 (IIP3 of the MGTR stage and of the quad apart, the stage against its drain
-termination, the switches alone, and the RF current share), `make stress`
+termination, the switches alone, and the RF current share), `make split-stack`
+(the stack without bleed sinks and fold cascode, one element at a time, about
+40 runs of the two-tone at tt; doc/notes/noise.md), `make stress`
 (largest voltage across every terminal pair of every MOS), `make window` (the
 mix figures against a settled window) and `make crossings` (the crossings
 outside CI, written to `doc/crossings.md`; 8.5 CPU minutes on the first
 core, not timed again).
 `doc/size_table.md` is the committed copy of `build/size/size_table.md`.
+
+## Noise
+
+The noise bench holds the switches static and counts each device at the
+2.46 GHz sideband, except those of hodmix_load, which count at the IF only,
+because a switching mixer does not bring their sideband noise down. It
+prints the split by block in units of the source's own noise (rows nf_part_*,
+reported). In the recorded run at tt on the extracted core the bleed sinks and
+R_L take 45.3 of the 72.2 units and the fold sources and cascodes 16.3. The
+attempts at the 14 dB stretch, and why the stack stays, are in
+doc/notes/noise.md.
 
 ## Model
 
@@ -146,9 +160,9 @@ does not parse.
 `make record` copies `build/signoff/hodmix/spec/table.md` and `values.csv`
 into `doc/data/signoff/` with a first line naming the command, commit and date
 of the run. It refuses a run whose inputs differ from the commit's files.
-The copy there is a run of commit 24c60a3 on a clean clone:
+The copy there is a run of commit cd2ce8e on a clean clone:
 
-    make record RUN=/path/to/run COMMIT=24c60a3 DATE=2026-12-24 COMMAND="signoff run signoff/hodmix.toml on a clean clone, HOME set"
+    make record RUN=/path/to/run COMMIT=cd2ce8e DATE=2026-12-25 COMMAND="signoff run signoff/hodmix.toml on a clean clone, HOME empty"
 
 The curves run outside CI from `signoff/datasheet/hodmix_datasheet.toml`,
 which includes `signoff/hodmix.toml`, three runs at a time. The benches take
@@ -242,9 +256,9 @@ partition (the benches are the same; the times were not measured again):
 A whole `signoff run` holds 5 mix, 13 iip3 (eight of them mismatch seeds),
 1 mgtr, 5 s11, 3 spread, 1 noise, 5 lo_port, 5 if_pole, 3 tolerance and 1
 model runs, and the faults check repeats the rows that the two circuit faults
-must fail. The recorded run of commit 24c60a3 took 1344 s of wall time for
-its rows and 265 s for the faults, while a code scan of three runs at a time
-shared the eight cores. `.ci/run` on a clean clone of commit 76ce970 with an
+must fail. The recorded run of commit cd2ce8e took 828 s of wall time for
+its rows and 243 s for the faults on the eight cores, with nothing else
+running. `.ci/run` on a clean clone of commit 76ce970 with an
 empty HOME (pytest and both configurations) took 1178 s (19.6 minutes) of
 wall time on the eight cores, with nothing else running; its CPU time was not
 measured.

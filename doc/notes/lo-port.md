@@ -52,7 +52,7 @@ source delivers only the gate charge.
 ## Figures
 
 lo_port bench on the extracted core, from the recorded signoff run of commit
-24c60a3 (doc/data/signoff), with the buffer of device-voltages.md (stage 2
+24c60a3, with the buffer of device-voltages.md (stage 2
 11.8/36, 5.1 and 3.6 kohm across the complementary pairs):
 
 | Corner | re_small_diff_ohm | re_small_common_ohm | re_large_ohm | re_min_ohm |

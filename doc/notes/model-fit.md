@@ -21,7 +21,7 @@ it and compares it with transistors in one run:
 ## Results
 
 The model bench on the extracted core. tt is from the recorded run of
-commit 24c60a3 (`signoff run signoff/hodmix.toml`, doc/data/signoff); ss_hot,
+commit 24c60a3 (`signoff run signoff/hodmix.toml`); ss_hot,
 the corner of lowest IIP3, from `signoff sim signoff/hodmix.toml model
 --corner ss_hot --samples 0` in the `make sweep` clone of commit d1c3c29, the
 same circuit:
