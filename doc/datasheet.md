@@ -11,7 +11,7 @@ Hodmix is a 2.4 GHz double-balanced down-conversion mixer IP on SKY130 for the r
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rfp, rfn | input | RF, 2.40 to 2.48 GHz, after the lumped match (series Lm of 8.2 nH, Q 10, outside the IP); DC-blocked inside |
 | lop, lon | input | complementary rail-to-rail LO, 2.40 to 2.48 GHz |
-| ifp, ifn | output | differential IF up to 100 MHz, common mode set near 0.35 V at tt by R_L and what the bleed sink leaves (a design value, not a recorded figure), 2 pF load each |
+| ifp, ifn | output | differential IF up to 100 MHz, 2 pF load each, DC level set by R_L and what the bleed sink leaves; common mode 0.23 to 0.53 V over the corners (mix bench, extracted core, signoff run of commit cd2ce8e) |
 | ibias | input | reference current sunk by the IP, 20 uA at 27 C, proportional to absolute temperature |
 | shift2, shift1, shift0 | input | static code of the auxiliary bias, default 100; each step moves vba by 10.8 mV at tt and 7.5 to 16.1 mV over the corners (bias_block bench, schematic; doc/notes/at-bias-law.md) |
 | aux_en | input | high: auxiliary transistors biased; low: their gates at vss |
@@ -37,7 +37,7 @@ The 1.98 V rating of the LO buffer holds for the drive above: `make stress` at f
 
 ## Performance
 
-Every figure in this table is from the signoff run of commit 24c60a3 on 2026-12-24 (signoff run signoff/hodmix.toml on a clean clone, HOME set), with the shift code at 100 and aux_en high. Mismatch rows use eight fixed seeds at tt. "Extracted core" means the whole mixer with the extracted hodmix_core (capacitance only) and the schematics of hodmix_load, hodmix_bias and hodmix_lobuf. A stretch row gates nothing. This datasheet was generated at commit db01f2c. Of the files that the run reads or that sit beside them (cells, benches, layout, model, signoff/hodmix.toml, signoff/hodmix.limits.toml, signoff/hodmix_core.toml, tests/faults, hodmix/iip3.py, hodmix/model.py, hodmix/noise.py), these changed after commit 24c60a3: benches/gm_tb.sp.
+Every figure in this table is from the signoff run of commit cd2ce8e on 2026-12-25 (signoff run signoff/hodmix.toml on a clean clone, HOME empty), with the shift code at 100 and aux_en high. Mismatch rows use eight fixed seeds at tt. "Extracted core" means the whole mixer with the extracted hodmix_core (capacitance only) and the schematics of hodmix_load, hodmix_bias and hodmix_lobuf. A stretch row gates nothing. This datasheet was generated at commit 881e0e1, whose cells, benches, layout script, configurations and planted faults are those of commit cd2ce8e.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -50,10 +50,19 @@ Every figure in this table is from the signoff run of commit 24c60a3 on 2026-12-
 | `s11` | at most -8 dB | -21.73 | -17.23 | -16.35 | -15.90 | -15.54 | -15.54 dB (ff_hot) | s11 | extracted core | met |
 | `cg_spread` | at most 3 dB | 0.71 |  | 1.60 | 1.44 |  | 1.60 dB (ss_hot) | spread | extracted core | met |
 | `power` | at most 12 mW | 11.27 |  |  |  |  | 11.27 mW (tt) | mix | extracted core | met |
-| `nf_dsb` | at most 14 dB | 20.09 |  |  |  |  | 20.09 dB (tt) | noise | extracted core | missed (stretch) |
+| `nf_dsb` | at most 14 dB | 18.59 |  |  |  |  | 18.59 dB (tt) | noise | extracted core | missed (stretch) |
 | `model_iip3_agreement` | at most 1.5 dB | 0.22 |  |  |  |  | 0.22 dB (tt) | model | model, fitted to the extracted core | met |
 | `core_area` | reported |  |  |  |  |  | 21,480 um2 (the bounding box of hodmix_core) | layout | layout | reported |
+| `if_common_mode` | reported | 0.342 | 0.279 | 0.528 | 0.227 | 0.420 | 0.342 V (tt) | mix | extracted core | reported |
 | `model_iip3` | at least -2 dBm | +6.81 |  |  |  |  | +6.81 dBm (tt) | model | model, fitted to the extracted core | met |
+| `nf_part_source_match` | reported | 1.251 |  |  |  |  | 1.251 source units (tt) | noise | extracted core | reported |
+| `nf_part_r_t` | reported | 0.671 |  |  |  |  | 0.671 source units (tt) | noise | extracted core | reported |
+| `nf_part_mt` | reported | 5.993 |  |  |  |  | 5.993 source units (tt) | noise | extracted core | reported |
+| `nf_part_at` | reported | 0.647 |  |  |  |  | 0.647 source units (tt) | noise | extracted core | reported |
+| `nf_part_fold` | reported | 16.34 |  |  |  |  | 16.34 source units (tt) | noise | extracted core | reported |
+| `nf_part_switches` | reported | 2.012 |  |  |  |  | 2.012 source units (tt) | noise | extracted core | reported |
+| `nf_part_if_side` | reported | 45.31 |  |  |  |  | 45.31 source units (tt) | noise | extracted core | reported |
+| `nf_part_other` | reported | 0 |  |  |  |  | 0 source units (tt) | noise | extracted core | reported |
 | `fold_cascode_margin` | at least 0.15 V | 0.234 | 0.159 | -0.096 | 0.546 | 0.185 | -0.096 V (ss_hot) | mix | extracted core | missed, open in signoff/pending |
 | `switch_current_mismatch` | at most 0.04 mA | 0.0155 (sigma of 8 samples) |  |  |  |  | 0.0155 mA (tt, sigma of 8 samples) | iip3 | extracted core | met |
 | `iip3_solver_agreement` | at most 0.5 dB | 0.05 |  | 0.02 | 0.06 |  | 0.06 dB (ff_cold) | tolerance | extracted core | met |
@@ -76,12 +85,37 @@ The rows measure the following.
 | `nf_dsb` | DSB noise figure at 20 MHz IF, an estimate from .noise with the switches held static |
 | `model_iip3_agreement` | Verilog-A model IIP3 against transistors, both at the same corner |
 | `core_area` | Drawn core area (transconductor, fold sources and quad) |
+| `if_common_mode` | IF common mode, mean over the mix window |
 | `model_iip3` | IIP3 of the Verilog-A model fitted to the extracted core |
+| `nf_part_source_match` | Noise of the 50 ohm source and the loss of the lumped match, ahead of the switches |
+| `nf_part_r_t` | Noise of the gate terminations R_t |
+| `nf_part_mt` | Noise of the main transistors |
+| `nf_part_at` | Noise of the auxiliary transistors and their gate networks |
+| `nf_part_fold` | Noise of the fold sources and cascodes |
+| `nf_part_switches` | Noise of the switching quad |
+| `nf_part_if_side` | Noise of the IF loads and bleed sinks, counted at the IF only |
+| `nf_part_other` | Noise of the bias block, the LO buffer and the core's dummies |
 | `fold_cascode_margin` | Fold cascode V_SD above its saturation voltage, worst instant of the mix window |
 | `switch_current_mismatch` | Sigma of the switch current (mean of both sides, read at the IF loads) over the mismatch seeds |
 | `iip3_solver_agreement` | IM3 products of the iip3 run against a run at half the time step and a tenth of reltol |
 | `lo_input_passive` | Smallest real part of the LO input impedance at lop and lon, 2.3 to 2.6 GHz, worse of .ac at the switching point and the LO fundamental in a transient |
 | `if_pole` | Pole of the differential IF load, switches held static, 2 pF on each output |
+
+## Noise
+
+The DSB noise figure is an estimate from .noise with the switches held static, from the noise bench of the signoff run of commit cd2ce8e on 2026-12-25 (signoff run signoff/hodmix.toml on a clean clone, HOME empty) on the extracted core, at tt. The devices ahead of the switch outputs count at the 2.46 GHz sideband, and those of the IF load at 20 MHz only, because a switching mixer does not bring their sideband noise down to the IF. The split is in units of the source's own noise, so the parts add up to the noise factor.
+
+| Block | Source units | Share |
+|---|---|---|
+| source and match | 1.25 | 2 % |
+| R_t | 0.67 | 1 % |
+| MT | 5.99 | 8 % |
+| AT | 0.65 | 1 % |
+| fold sources and cascodes | 16.34 | 23 % |
+| switches | 2.01 | 3 % |
+| IF side (R_L and bleed sinks), counted at the IF | 45.31 | 63 % |
+| bias, LO buffer and the core's dummies | 0.00 | 0 % |
+| total noise factor | 72.2 (18.59 dB) | |
 
 ## Curves
 
@@ -89,7 +123,7 @@ The rows measure the following.
 
 ![IIP3 at each corner](datasheet/iip3_corners.png)
 
-IIP3 at the five corners and over the eight mismatch seeds at tt, from the iip3 bench of the signoff run of commit 24c60a3 on 2026-12-24 (signoff run signoff/hodmix.toml on a clean clone, HOME set), on the extracted core. The worst corner is ss_hot at +0.44 dBm.
+IIP3 at the five corners and over the eight mismatch seeds at tt, from the iip3 bench of the signoff run of commit cd2ce8e on 2026-12-25 (signoff run signoff/hodmix.toml on a clean clone, HOME empty), on the extracted core. The worst corner is ss_hot at +0.44 dBm.
 
 ### IIP3 against the shift code
 
@@ -123,4 +157,4 @@ These are model figures. They come from the Verilog-A model (polynomial transcon
 
 ![hodmix_core layout](hodmix_core.png)
 
-The drawn hodmix_core (transconductor, fold sources and quad), from layout/hodmix_core.tcl through `make layout-png` (the picture as of commit ad0de48). It covers 21,480 um2 in the signoff run of commit 24c60a3 on 2026-12-24 (signoff run signoff/hodmix.toml on a clean clone, HOME set).
+The drawn hodmix_core (transconductor, fold sources and quad), from layout/hodmix_core.tcl through `make layout-png` (the picture as of commit ad0de48). It covers 21,480 um2 in the signoff run of commit cd2ce8e on 2026-12-25 (signoff run signoff/hodmix.toml on a clean clone, HOME empty).
