@@ -639,8 +639,8 @@ names the recorded run; doc/notes/noise.md has their tables.
        up to the spectrum, and prints the split by block.
      - tests/test_noise.py (an IF-side device raised at the sideband leaves
        the figure unchanged, an RF-side one raises it, an unread device
-       fails). The noise bench at tt on the schematic reads 18.38 dB by the
-       new count and 19.87 dB by the old.
+       fails). The recorded run of commit cd2ce8e reads 18.59 dB on the
+       extracted core, against 20.09 dB by the old count.
    * - 20
      - The bleed sinks are 42.8 of the 68.8 source units at tt, and the parts
        this revision does not touch take about 13 of the 25.1 that 14 dB
@@ -649,8 +649,10 @@ names the recorded run; doc/notes/noise.md has their tables.
      - The budget is written as a sum in doc/notes/noise.md. The bleed
        sinks stay, because the attempts that cut their noise cost the
        binding step (rows 22 and 23).
-     - Reported rows nf_part_* of the noise bench; noise attempts 2 to 5:
-       15.80 to 17.98 dB, each with less step. Row nf_dsb stays pending.
+     - Reported rows nf_part_* of the noise bench (recorded run of commit
+       cd2ce8e: bleed sinks and R_L 45.3 of 72.2 units); noise attempts 2
+       to 5: 15.80 to 17.98 dB, each with less step. Row nf_dsb stays
+       pending.
    * - 21
      - The fold sources and cascodes take 16.3 units, twice what the budget
        leaves them.
@@ -673,7 +675,8 @@ names the recorded run; doc/notes/noise.md has their tables.
      - split_ideal_bleed 2.83 dB, split_ideal_fold 4.62 dB, split_stack
        5.16 dB at best. Levers that reach 6 dB on split_stack: an ideal IF
        common-mode short, 20 ps LO edges, a 0.75 times transconductor
-       (gain 2.3 dB lower). Row mgtr_iip3_gain met in the recorded run.
+       (gain 2.3 dB lower). Row mgtr_iip3_gain met in the recorded run of
+       commit cd2ce8e (7.63 dB).
    * - 23
      - A degenerated bleed sink at a 0.35 V common mode sits near its
        V_DS(sat) + I R_s, where the first circuit's sinks made IM3.
