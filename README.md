@@ -261,4 +261,10 @@ its rows and 243 s for the faults on the eight cores, with nothing else
 running. `.ci/run` on a clean clone of commit 76ce970 with an
 empty HOME (pytest and both configurations) took 1178 s (19.6 minutes) of
 wall time on the eight cores, with nothing else running; its CPU time was not
-measured.
+measured. `.ci/run` on a clean clone of commit b0b2e30 (the circuit of the
+recorded run) with an empty HOME took 2259 s (37.6 minutes) of wall time and
+190 CPU minutes on a later machine of the same kind, over the 30 minutes that
+CI aims at: its rows took 1782 s and its faults 417 s, and a run was
+slower among eight than alone (the mix bench at tt took 126 s in that run
+and 51 s alone). The longest runs were the three tolerance runs (811 to 939 s),
+which started 789 to 839 s in, after the runs of the locked rows' benches.
