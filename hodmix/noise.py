@@ -180,7 +180,7 @@ def estimate(noise_rf, noise_if, ac_rf, ac_if, core=None):
     for name, value in if_devices.items():
         if block_of(name, core) == "if_side":
             split["if_side"] += value / source_if
-    if not any(block_of(name, core) == "if_side" and value > 0 for name, value in if_devices.items()):
+    if split["if_side"] <= 0:
         raise MeasurementError("no IF-side device makes noise at the IF")
 
     # the devices must account for the whole spectrum, or a name went unread

@@ -89,15 +89,27 @@ def test_rf_side_at_sideband_counted():
     assert high["nf_dsb_db"] > low
 
 
+def edit_case(name, edit):
+    path = os.path.join(CASES, name)
+    with open(path) as handle:
+        lines = handle.readlines()
+    with open(path, "w") as handle:
+        handle.writelines(edit(lines))
+
+
 def test_unread_device():
     # a device in the spectrum but not in the list would go uncounted
     make_case(load_share=1.0)
-    path = os.path.join(CASES, "noise_rf.raw")
-    with open(path) as handle:
-        text = handle.read()
-    with open(path, "w") as handle:
-        handle.write(text.replace("onoise_r.xload.xrl_p.rbody", "inoise_r.xload.xrl_p.rbody", 1))
+    edit_case("noise_rf.raw",
+              lambda lines: "".join(lines).replace("onoise_r.xload.xrl_p.rbody", "inoise_r.xload.xrl_p.rbody", 1))
     with pytest.raises(MeasurementError, match="devices sum"):
+        run_case()
+
+
+def test_no_if_side_noise():
+    # an IF run in which no load device makes noise is a broken run, not a quiet load
+    make_case(load_share=0.0)
+    with pytest.raises(MeasurementError, match="no IF-side device"):
         run_case()
 
 
@@ -111,11 +123,7 @@ def test_missing_run():
 
 def test_truncated_run():
     make_case(load_share=1.0)
-    path = os.path.join(CASES, "noise_if.raw")
-    with open(path) as handle:
-        lines = handle.readlines()
-    with open(path, "w") as handle:
-        handle.writelines(lines[:-2])
+    edit_case("noise_if.raw", lambda lines: lines[:-2])
     with pytest.raises(MeasurementError, match="truncated"):
         run_case()
 
