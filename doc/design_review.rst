@@ -642,9 +642,10 @@ names the recorded run; doc/notes/noise.md has their tables.
        fails). The recorded run of commit cd2ce8e reads 18.59 dB on the
        extracted core, against 20.09 dB by the old count.
    * - 20
-     - The bleed sinks are 42.8 of the 68.8 source units at tt, and the parts
-       this revision does not touch take about 13 of the 25.1 that 14 dB
-       allows, so a third of the bleed noise still misses.
+     - The IF side (bleed sinks and R_L) is 42.8 of the 68.8 source units
+       at tt (noise bench, schematic, circuit of commit a6bb069), and the
+       parts this revision does not touch take about 13 of the 25.1 that
+       14 dB allows, so even a third of the bleed noise would miss.
      - high
      - The budget is written as a sum in doc/notes/noise.md. The bleed
        sinks stay, because the attempts that cut their noise cost the
@@ -654,8 +655,8 @@ names the recorded run; doc/notes/noise.md has their tables.
        to 5: 15.80 to 17.98 dB, each with less step. Row nf_dsb stays
        pending.
    * - 21
-     - The fold sources and cascodes take 16.3 units, twice what the budget
-       leaves them.
+     - The fold sources and cascodes take 16.3 units (recorded run of
+       commit cd2ce8e, extracted core), twice what the budget leaves them.
      - high
      - An uncascoded 160/0.5 source at g_m/I_D 4.9 takes 11.7 units, not
        the 7.5 that g_m alone predicts. The cascode stays, because the split

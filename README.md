@@ -128,8 +128,8 @@ The noise bench holds the switches static and counts each device at the
 2.46 GHz sideband, except those of hodmix_load, which count at the IF only,
 because a switching mixer does not bring their sideband noise down. It
 prints the split by block in units of the source's own noise (rows nf_part_*,
-reported). In the recorded run at tt on the extracted core the bleed sinks and
-R_L take 45.3 of the 72.2 units and the fold sources and cascodes 16.3. The
+reported). In the recorded run of commit cd2ce8e at tt on the extracted core
+the bleed sinks and R_L take 45.3 of the 72.2 units and the fold sources and cascodes 16.3. The
 attempts at the 14 dB stretch, and why the stack stays, are in
 doc/notes/noise.md.
 

@@ -3,8 +3,9 @@
 The buffer holds its outputs inside the rails with 3.6 kohm across lo_p and
 lo_n and 5.1 kohm across the stage-1 outputs (device-voltages.md). The
 output resistor carries about 0.9 mW, and taking it out was tried as the way
-to bring the mixer to 11 mW with 5 % more bench current (11.61 mW on the
-extracted core in the recorded run of commit 24c60a3).
+to bring the mixer to 11 mW with 5 % more bench current (11.61 mW: mix
+bench at tt with `--at ibias_scale=1.05`, extracted core, a scratch copy with
+the circuit of commit e0c1660, which is that of a6bb069).
 
 ## What fails without the output resistor
 
@@ -44,7 +45,8 @@ ss_cold and ff_hot, mgtr at tt, and stress at ff and 1.98 V at -40 and
 
 Attempts 1 to 3 were run in two rounds of a scratch clone, 4 to 9 in one
 clone each. The extracted core draws about 0.5 mW more than the schematic at
-tt (11.27 against 10.77 mW for a6bb069), so the 11 mW target with 5 % more
+tt (11.27 mW in the recorded run of commit cd2ce8e, extracted, against
+10.77 mW for a6bb069 on the schematic above; the circuit is the same), so the 11 mW target with 5 % more
 bench current needs about 0.6 mW off the schematic figure at tt.
 
 ## What was kept
@@ -52,7 +54,8 @@ bench current needs about 0.6 mW off the schematic figure at tt.
 The buffer of a6bb069 stays. Attempts 1 and 9 overstress a device on the
 first edge, 4 to 6 and 8 as well, and 2 and 3 hold the stress but break the
 fold cascode margin at ss_cold (the extracted core reads about 0.03 V above
-the schematic there, and 0.15 V is the row). Attempt 7 holds every row and
+the schematic there, 0.159 V in the recorded run of commit cd2ce8e against
+0.129 V above, and 0.15 V is the row). Attempt 7 holds every row and
 the stress but saves 0.23 mW for 0.48 dB of MGTR step and 0.5 dB of AT-on
 IIP3 at tt, where two of the eight mismatch seeds already read under 6 dB
 (mgtr-step.md). No attempt that holds the stress and the margin reaches the

@@ -40,7 +40,8 @@ Each attempt is a scratch copy of the cells of commit a6bb069 with one
 change, run with `signoff sim --schematic --samples 0`: mgtr and noise at tt,
 iip3 at tt, ss_hot and ff_cold, mix at the five corners, and mix at tt with
 `--at ibias_scale=1.05`. The schematic reads IIP3 higher than the extraction
-at ss_hot (+1.81 against +0.44 dBm for a6bb069).
+at ss_hot (+1.81 against +0.44 dBm for a6bb069, the latter in the recorded
+run of commit cd2ce8e, extracted core, same circuit).
 
 | Attempt | NF at tt (dB) | Worst IIP3 (dBm) | Worst gain (dB) | MGTR step (dB), AT on / off (dBm) | Power at tt (mW), ibias +5 % |
 |---|---|---|---|---|---|
@@ -112,8 +113,8 @@ stretch row stays pending with this table.
 
 ## Attempts at the IIP3 stretch
 
-The worst corner is ss_hot (+0.44 dBm on the extracted core, +1.81 dBm on the
-schematic). There the fold source sits near its saturation edge (V_SD
+The worst corner is ss_hot (+0.44 dBm on the extracted core in the recorded
+run of commit cd2ce8e, +1.81 dBm on the schematic, circuit of a6bb069). There the fold source sits near its saturation edge (V_SD
 0.30 V, source node at 1.32 V) and the on switch in triode. Scratch copies,
 iip3 bench, schematic:
 
